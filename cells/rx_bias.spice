@@ -1,0 +1,35 @@
+* rx_bias: cascode bias distribution from the bench current
+.subckt rx_bias vdd vss ibias vbp vbpc vbnc vbn
+
+* reference diode, 5 n_units at 10 uA each
+xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=14.5 as=14.5 pd=53 ps=53
+cwref ibias vss 50f
+
+* rc filter on vbn, about 33 k and 1.8 pF, to keep bench-source noise off the sinks
+xrbn ibias vbn vss sky130_fd_pr__res_high_po w=1 l=100
+xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* pmos reference, 2 p_units fed by 2 n_units
+xmnp pref vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=21.2 ps=21.2
+xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=23.2 as=23.2 pd=81.2 ps=81.2
+xrbp pref vbp vss sky130_fd_pr__res_high_po w=1 l=100
+xcbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* nmos cascode gate: replica cascode over 25 k, 0.25 V of sink headroom
+* the resistor tracks the sinks poorly across res corners, so the drop is kept at 0.25 V to leave margin
+xmpcn vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=40.6 ps=40.6
+xmcn vbnc vbnc ncs vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=5.6 ps=5.6
+xrcn ncs vss vss sky130_fd_pr__res_high_po w=1 l=76
+xcbnc vbnc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* pmos cascode gate: same idea from vdd
+xmncp vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=10.6 ps=10.6
+xmcp vbpc vbpc pcs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=10.6 ps=10.6
+xrcp vdd pcs vss sky130_fd_pr__res_high_po w=1 l=76
+xcbpc vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+cwbp vbp vss 50f
+cwbpc vbpc vss 50f
+cwbnc vbnc vss 50f
+cwbn vbn vss 50f
+.ends rx_bias

@@ -1,0 +1,39 @@
+* rx_fc: folded-cascode first stage, pmos input
+.subckt rx_fc vdd vss inp inn op on cmfb vbp vbpc vbnc vbn
+
+* tail, 100 p_units for 1 mA
+* at ss_cold the pair source sits near 1.50 V, so the tail has only about 0.12 V and is kept in weak inversion
+xmtail cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4000 l=0.5 nf=40 ad=1160 as=1160 pd=4023 ps=4023
+
+* input pair, 0.5 mA per side in weak inversion
+* minimum length and 2.4 mm per side, because Vsg plus the tail must stay under 0.86 V at ss_cold
+* n-well tied to the common source to drop the body effect
+xm1 fp inp cs cs sky130_fd_pr__pfet_01v8 w=2400 l=0.15 nf=24 ad=696 as=696 pd=2414 ps=2414
+xm2 fn inn cs cs sky130_fd_pr__pfet_01v8 w=2400 l=0.15 nf=24 ad=696 as=696 pd=2414 ps=2414
+
+* folding sinks, long for matching and low noise
+* fixed part 0.3 mA from vbn, cmfb part 0.5 mA at balance, which can take out the whole half tail
+xmsp fp vbn vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 nf=3 ad=87 as=87 pd=302 ps=302
+xmsn fn vbn vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 nf=3 ad=87 as=87 pd=302 ps=302
+xmcp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=5 ad=145 as=145 pd=503 ps=503
+xmcn fn cmfb vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=5 ad=145 as=145 pd=503 ps=503
+
+* nmos cascodes, 0.3 mA at 2 uA/um like the bias replica
+xmncp op vbnc fp vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=3 ad=43.5 as=43.5 pd=152 ps=152
+xmncn on vbnc fn vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=3 ad=43.5 as=43.5 pd=152 ps=152
+
+* pmos loads, 30 p_units, and cascodes at 1 uA/um like the bias replica
+xmlp lp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=12 ad=348 as=348 pd=1207 ps=1207
+xmln ln vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=12 ad=348 as=348 pd=1207 ps=1207
+xmpcp op vbpc lp vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=3 ad=87 as=87 pd=302 ps=302
+xmpcn on vbpc ln vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=3 ad=87 as=87 pd=302 ps=302
+
+* wire estimates
+cwcs cs vss 100f
+cwfp fp vss 80f
+cwfn fn vss 80f
+cwop op vss 60f
+cwon on vss 60f
+cwlp lp vss 40f
+cwln ln vss 40f
+.ends rx_fc

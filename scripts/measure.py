@@ -1,0 +1,171 @@
+"""Waveform readings for the sahel-echo benches."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of the named columns. Complex vectors take two columns and
+    come back as complex arrays; a real vector takes one.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+
+    result = {header[0]: data[:, 0]}
+    index = 1
+    while index < len(header):
+        name = header[index]
+        if index + 1 < len(header) and header[index + 1] == name:
+            result[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            result[name] = data[:, index]
+            index += 1
+    for name in columns:
+        if name not in result:
+            raise MeasureError(f"{path}: no column {name}")
+    return result
+
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from the two injections, T = (Tv*Ti - 1)/(Tv + Ti + 2)."""
+    tv = np.asarray(voltage_ratio)
+    ti = np.asarray(current_ratio)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def loop_margin(frequency, loop_gain):
+    """Crossover frequency and phase margin of a negative-feedback loop gain T.
+
+    T is defined so that it is large and positive at low frequency. The first
+    downward crossing of |T| = 1 is taken; the phase is unwrapped from the
+    lowest frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.size < 3 or frequency.size != gain.size:
+        raise MeasureError("loop gain needs at least three points, one per frequency")
+    if not np.all(np.diff(frequency) > 0):
+        raise MeasureError("frequencies are not increasing")
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("loop gain has values that are not finite")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below 1 at the lowest frequency")
+    if abs(np.angle(gain[0], deg=True)) > 90:
+        raise MeasureError("loop gain is not positive at low frequency (sign of the probe)")
+
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to 1")
+    upper = below[0]
+    lower = upper - 1
+    phase = np.unwrap(np.angle(gain))
+    share = math.log(magnitude[lower]) / (math.log(magnitude[lower]) - math.log(magnitude[upper]))
+    log_f = math.log(frequency[lower]) + share * (math.log(frequency[upper]) - math.log(frequency[lower]))
+    crossing_phase = phase[lower] + share * (phase[upper] - phase[lower])
+    return math.exp(log_f), 180.0 + math.degrees(crossing_phase)
+
+
+def tone(time, signal, frequency, start, stop):
+    """Complex amplitude of one tone, by least squares over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 20:
+        raise MeasureError("fewer than 20 samples in the window")
+    t = time[window]
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack([np.cos(omega * t), np.sin(omega * t), np.ones_like(t)])
+    coefficients, *_ = np.linalg.lstsq(basis, signal[window], rcond=None)
+    return coefficients[0] - 1j * coefficients[1]
+
+
+def uniform(time, signal, start, periods, frequency, points_per_period=64):
+    """Resample a whole number of periods from start onto an even grid."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not np.all(np.diff(time) >= 0):
+        raise MeasureError("time is not increasing")
+    stop = start + periods / frequency
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError("the run does not cover the analysis window")
+    count = periods * points_per_period
+    grid = start + np.arange(count) / (frequency * points_per_period)
+    return np.interp(grid, time, signal)
+
+
+def thd_dbc(time, signal, frequency, start, periods, harmonics=9):
+    """Total harmonic distortion in dBc of a steady tone, harmonics 2 to harmonics."""
+    samples = uniform(time, signal, start, periods, frequency)
+    spectrum = np.fft.rfft(samples - samples.mean()) / len(samples)
+    fundamental = abs(spectrum[periods])
+    if fundamental == 0:
+        raise MeasureError("no fundamental")
+    power = sum(abs(spectrum[k * periods]) ** 2 for k in range(2, harmonics + 1))
+    if power == 0:
+        return -300.0
+    return 10 * math.log10(power / fundamental ** 2)
+
+
+def peak_to_peak(time, signal, frequency, start, periods):
+    """Amplitude of the fundamental, as peak to peak."""
+    samples = uniform(time, signal, start, periods, frequency)
+    spectrum = np.fft.rfft(samples) / len(samples)
+    return 4 * abs(spectrum[periods])
+
+
+def settle_time(time, signals, targets, tolerances, start):
+    """Time after start at which every signal last enters its band and stays.
+
+    Fails if any signal is outside its band at the end of the run.
+    """
+    time = np.asarray(time, dtype=float)
+    inside = np.ones_like(time, dtype=bool)
+    for signal, target, tolerance in zip(signals, targets, tolerances):
+        inside &= np.abs(np.asarray(signal, dtype=float) - target) <= tolerance
+    if not inside[-1]:
+        raise MeasureError("the outputs have not settled by the end of the run")
+    outside = np.nonzero(~inside)[0]
+    if outside.size == 0:
+        return 0.0
+    settled_at = time[min(outside[-1] + 1, time.size - 1)]
+    return max(settled_at - start, 0.0)
+
+
+def spectrum_at(time, signal, frequency):
+    """Fourier integral of a finite record at one frequency (trapezoids)."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 20:
+        raise MeasureError("fewer than 20 samples")
+    if not np.all(np.diff(time) >= 0):
+        raise MeasureError("time is not increasing")
+    product = signal * np.exp(-2j * math.pi * frequency * time)
+    return np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(time))

@@ -1,0 +1,95 @@
+"""Figures from the waveforms that the benches write into $SIGNOFF_DIR.
+
+usage: post.py loop|thd|echo|startup [folder]
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from measure import (MeasureError, loop_margin, middlebrook, peak_to_peak, read_wrdata,  # noqa: E402
+                     settle_time, spectrum_at, thd_dbc)
+
+VCM = 0.7
+THD_FREQUENCY = 3e6
+THD_TARGET_VPP = 1.0
+THD_PERIODS = 6
+ECHO_FREQUENCY = 3.5e6
+RANGE_OHM = {"a": 200.0, "b": 400.0}
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def loop(folder):
+    for scope in "ab":
+        dm = read_wrdata(os.path.join(folder, f"loop_dm_{scope}.txt"), ["xp", "xn", "yp", "yn"])
+        gain = -(dm["yp"] - dm["yn"]) / (dm["xp"] - dm["xn"])
+        crossing, margin = loop_margin(dm["frequency"], gain)
+        figure(f"pm_dm_{scope}_deg", margin)
+        figure(f"fc_dm_{scope}_mhz", crossing / 1e6)
+
+        voltage = read_wrdata(os.path.join(folder, f"loop_cmv_{scope}.txt"), ["vx", "vy"])
+        current = read_wrdata(os.path.join(folder, f"loop_cmi_{scope}.txt"), ["ix", "iy"])
+        if not np.array_equal(voltage["frequency"], current["frequency"]):
+            raise MeasureError(f"range {scope}: the two injections have different frequencies")
+        gain = middlebrook(-voltage["vy"] / voltage["vx"], -current["iy"] / current["ix"])
+        crossing, margin = loop_margin(voltage["frequency"], gain)
+        figure(f"pm_cm_{scope}_deg", margin)
+        figure(f"fc_cm_{scope}_mhz", crossing / 1e6)
+
+
+def thd(folder):
+    data = read_wrdata(os.path.join(folder, "thd.txt"), ["vod"])
+    time = data["time"]
+    start = time[-1] - THD_PERIODS / THD_FREQUENCY
+    swing = peak_to_peak(time, data["vod"], THD_FREQUENCY, start, THD_PERIODS)
+    figure("thd_vpp_v", swing)
+    if abs(swing / THD_TARGET_VPP - 1) > 0.02:
+        raise MeasureError(f"output is {swing:.4f} Vpp, not {THD_TARGET_VPP} Vpp within 2%")
+    figure("thd_a_dbc", thd_dbc(time, data["vod"], THD_FREQUENCY, start, THD_PERIODS))
+
+
+def echo(folder):
+    for scope in "ab":
+        data = read_wrdata(os.path.join(folder, f"echo_{scope}.txt"), ["vod", "im"])
+        output = spectrum_at(data["time"], data["vod"], ECHO_FREQUENCY)
+        current = spectrum_at(data["time"], data["im"], ECHO_FREQUENCY)
+        if abs(current) == 0:
+            raise MeasureError(f"range {scope}: no motional current")
+        figure("zt_err_db", 20 * math.log10(abs(output / current) / RANGE_OHM[scope]))
+
+
+def startup(folder):
+    for case, start in (("ramp", 2e-6), ("preset", 0.0)):
+        data = read_wrdata(os.path.join(folder, f"startup_{case}.txt"), ["outp", "outn"])
+        common = 0.5 * (data["outp"] + data["outn"])
+        differential = data["outp"] - data["outn"]
+        seconds = settle_time(data["time"], [common, differential], [VCM, 0.0], [0.025, 0.010], start)
+        figure("settle_us", seconds * 1e6)
+
+
+def main(argv):
+    readers = {"loop": loop, "thd": thd, "echo": echo, "startup": startup}
+    if len(argv) not in (2, 3) or argv[1] not in readers:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        readers[argv[1]](folder)
+    except MeasureError as error:
+        print(f"post.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
