@@ -1,0 +1,252 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import (MeasureError, loop_margin, middlebrook, peak_to_peak, read_wrdata, settle_time,
+                     spectrum_at, thd_dbc)
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+POST = os.path.join(HERE, "..", "scripts", "post.py")
+
+
+def two_pole(frequency, gain, first, second):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def two_pole_margin(gain, first, second):
+    low, high = first, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(middle, gain, first, second)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 - math.degrees(math.atan(low / first) + math.atan(low / second))
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        header = []
+        for name in names:
+            header += [name, name] if np.iscomplexobj(columns[name]) else [name]
+        handle.write(" " + "  ".join(header) + "\n")
+        for row in range(len(columns[names[0]])):
+            fields = []
+            for name in names:
+                value = columns[name][row]
+                fields += [value.real, value.imag] if np.iscomplexobj(columns[name]) else [value]
+            handle.write(" " + "  ".join(f"{field:.10e}" for field in fields) + "\n")
+
+
+def run_post(kind, folder):
+    return subprocess.run([sys.executable, POST, kind, str(folder)], capture_output=True, text=True)
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        values.setdefault(name, []).append(float(value))
+    return values
+
+
+# loop gain
+
+def test_two_pole_margin_known_answer():
+    frequency = np.logspace(1, 10, 721)
+    crossing, margin = loop_margin(frequency, two_pole(frequency, 1e4, 1e3, 2e7))
+    expected_crossing, expected_margin = two_pole_margin(1e4, 1e3, 2e7)
+    assert margin == pytest.approx(expected_margin, abs=0.2)
+    assert crossing == pytest.approx(expected_crossing, rel=0.01)
+    assert 40 < margin < 70
+
+
+def test_swapped_probe_sign_fails():
+    frequency = np.logspace(1, 10, 721)
+    with pytest.raises(MeasureError):
+        loop_margin(frequency, -two_pole(frequency, 1e4, 1e3, 2e7))
+
+
+def test_loop_without_crossing_fails():
+    frequency = np.logspace(1, 5, 100)
+    with pytest.raises(MeasureError):
+        loop_margin(frequency, two_pole(frequency, 1e4, 1e3, 2e7))
+
+
+def test_loop_with_nan_fails():
+    frequency = np.logspace(1, 10, 721)
+    gain = two_pole(frequency, 1e4, 1e3, 2e7)
+    gain[300] = np.nan
+    with pytest.raises(MeasureError):
+        loop_margin(frequency, gain)
+
+
+def test_middlebrook_recovers_a_loaded_loop():
+    # driver of gain 10 behind 1 ohm into a 3 ohm load: T = 10 * 3 / 4
+    driver_gain, source, load = 10.0, 1.0, 3.0
+    voltage_ratio = driver_gain + source / load
+    current_ratio = (1 + driver_gain) * load / source
+    assert middlebrook(voltage_ratio, current_ratio) == pytest.approx(7.5, rel=1e-12)
+
+
+def test_loop_method_on_macromodel(tmp_path):
+    # finding 2: series probes at the gates and double injection at cmfb against an ideal break
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    subprocess.run([ngspice, "-b", os.path.join(CASES, "loop_macromodel.sp")], cwd=tmp_path,
+                   check=True, capture_output=True, text=True)
+    result = run_post("loop", tmp_path)
+    assert result.returncode == 0, result.stderr
+    probed = figures(result.stdout)
+    for scope in "ab":
+        ideal = read_wrdata(tmp_path / f"ideal_dm_{scope}.txt", ["xp", "xn", "yp", "yn"])
+        gain = -(ideal["yp"] - ideal["yn"]) / (ideal["xp"] - ideal["xn"])
+        _, margin = loop_margin(ideal["frequency"], gain)
+        assert probed[f"pm_dm_{scope}_deg"][0] == pytest.approx(margin, abs=1.0)
+        ideal = read_wrdata(tmp_path / f"ideal_cm_{scope}.txt", ["vx", "vy"])
+        _, margin = loop_margin(ideal["frequency"], -ideal["vy"] / ideal["vx"])
+        assert probed[f"pm_cm_{scope}_deg"][0] == pytest.approx(margin, abs=1.0)
+    assert probed["pm_dm_a_deg"][0] != pytest.approx(probed["pm_dm_b_deg"][0], abs=1.0)
+
+
+# distortion and tones
+
+def tone_with_harmonics(amplitudes, frequency=3e6, periods=12, points=4000):
+    time = np.linspace(0, periods / frequency, points)
+    signal = sum(a * np.sin(2 * math.pi * (k + 1) * frequency * time + 0.3 * k)
+                 for k, a in enumerate(amplitudes))
+    return time, signal
+
+
+def test_thd_known_answer():
+    time, signal = tone_with_harmonics([0.5, 0.005, 0.0025])
+    expected = 10 * math.log10(0.01 ** 2 + 0.005 ** 2)
+    assert thd_dbc(time, signal, 3e6, 2 / 3e6, 6) == pytest.approx(expected, abs=0.1)
+
+
+def test_thd_sees_a_doubled_harmonic():
+    time, signal = tone_with_harmonics([0.5, 0.01])
+    assert thd_dbc(time, signal, 3e6, 2 / 3e6, 6) == pytest.approx(-33.98, abs=0.1)
+
+
+def test_peak_to_peak_known_answer():
+    time, signal = tone_with_harmonics([0.5, 0.02])
+    assert peak_to_peak(time, signal, 3e6, 2 / 3e6, 6) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_thd_window_outside_run_fails():
+    time, signal = tone_with_harmonics([0.5])
+    with pytest.raises(MeasureError):
+        thd_dbc(time, signal, 3e6, 8 / 3e6, 6)
+
+
+def burst(time, frequency, cycles, delay=0.0):
+    length = cycles / frequency
+    local = time - delay
+    envelope = np.where((local > 0) & (local < length), 0.5 * (1 - np.cos(2 * math.pi * local / length)), 0)
+    return envelope * np.sin(2 * math.pi * frequency * local)
+
+
+def test_spectrum_ratio_of_a_delayed_burst():
+    time = np.linspace(0, 6e-6, 30001)
+    current = 1e-3 * burst(time, 3.5e6, 8)
+    voltage = -0.4 * burst(time, 3.5e6, 8, delay=30e-9)
+    ratio = spectrum_at(time, voltage, 3.5e6) / spectrum_at(time, current, 3.5e6)
+    assert abs(ratio) == pytest.approx(400, rel=1e-3)
+    assert math.degrees(np.angle(ratio)) == pytest.approx(180 - 360 * 3.5e6 * 30e-9, abs=0.5)
+
+
+# settling
+
+def test_settle_known_answer_and_worst_in_both_orders():
+    time = np.linspace(0, 20e-6, 20001)
+    fast = 0.7 + 0.5 * np.exp(-time / 0.5e-6)
+    slow = 0.7 + 0.5 * np.exp(-time / 1.0e-6)
+    expected = 1.0e-6 * math.log(0.5 / 0.01)
+    first = settle_time(time, [fast, slow], [0.7, 0.7], [0.01, 0.01], 0.0)
+    second = settle_time(time, [slow, fast], [0.7, 0.7], [0.01, 0.01], 0.0)
+    assert first == pytest.approx(expected, rel=0.01)
+    assert second == pytest.approx(expected, rel=0.01)
+
+
+def test_settle_counts_from_start():
+    time = np.linspace(0, 20e-6, 20001)
+    signal = np.where(time < 2e-6, 0.0, 0.7 + 0.5 * np.exp(-(time - 2e-6) / 1e-6))
+    expected = 1e-6 * math.log(0.5 / 0.025)
+    assert settle_time(time, [signal], [0.7], [0.025], 2e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_latched_output_fails():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(MeasureError):
+        settle_time(time, [np.full_like(time, 1.8)], [0.7], [0.025], 0.0)
+
+
+# inputs
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "absent.txt", ["vod"])
+
+
+def test_garbled_number_fails():
+    with pytest.raises(MeasureError):
+        read_wrdata(os.path.join(CASES, "wrdata_garbled.txt"), ["vod"])
+
+
+def test_short_row_fails():
+    with pytest.raises(MeasureError):
+        read_wrdata(os.path.join(CASES, "wrdata_short_row.txt"), ["outp", "outn"])
+
+
+def test_missing_column_fails(tmp_path):
+    write_wrdata(tmp_path / "thd.txt", {"time": np.linspace(0, 1e-6, 50), "vout": np.zeros(50)})
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "thd.txt", ["vod"])
+
+
+# the bench readers end to end
+
+def test_post_thd_reads_and_checks_the_swing(tmp_path):
+    time, signal = tone_with_harmonics([0.5, 0.0, 0.001], periods=20)
+    write_wrdata(tmp_path / "thd.txt", {"time": time, "vod": signal})
+    result = run_post("thd", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["thd_a_dbc"][0] == pytest.approx(-53.98, abs=0.1)
+
+    write_wrdata(tmp_path / "thd.txt", {"time": time, "vod": 1.05 * signal})
+    assert run_post("thd", tmp_path).returncode == 1
+
+
+def test_post_echo_gives_one_figure_per_range(tmp_path):
+    time = np.linspace(0, 6e-6, 30001)
+    current = 1e-3 * burst(time, 3.5e6, 8)
+    write_wrdata(tmp_path / "echo_a.txt", {"time": time, "vod": 0.2 * burst(time, 3.5e6, 8), "im": current})
+    write_wrdata(tmp_path / "echo_b.txt", {"time": time, "vod": 0.2 * burst(time, 3.5e6, 8), "im": current})
+    result = run_post("echo", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)["zt_err_db"]
+    assert values[0] == pytest.approx(0.0, abs=0.01)
+    assert values[1] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_post_startup_and_a_missing_case(tmp_path):
+    time = np.linspace(0, 20e-6, 20001)
+    settled = np.where(time < 2e-6, 0.0, 0.7 + 0.5 * np.exp(-(time - 2e-6) / 1e-6))
+    write_wrdata(tmp_path / "startup_ramp.txt", {"time": time, "outp": settled, "outn": settled})
+    assert run_post("startup", tmp_path).returncode == 1
+    preset = 0.7 + 1.1 * np.exp(-time / 2e-6)
+    write_wrdata(tmp_path / "startup_preset.txt", {"time": time, "outp": preset, "outn": preset})
+    result = run_post("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)["settle_us"]
+    assert values[0] == pytest.approx(math.log(0.5 / 0.025), rel=0.01)
+    assert values[1] == pytest.approx(2 * math.log(1.1 / 0.025), rel=0.01)
