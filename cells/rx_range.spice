@@ -1,0 +1,73 @@
+* rx_range: feedback network, rf || cr from outn to inp and from outp to inn
+.subckt rx_range vdd vss inp inn outp outn range
+
+* range decode, low selects range a
+* the pin sees only the first inverter, which also drives the large nfet switch gates
+xmi1n enable_a range vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xmi1p enable_a range vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xmi2n enable_a_n enable_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmi2p enable_a_n enable_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
+* range b, always connected, outn to inp
+* 100 ohm segments, 20 um wide for 0.1 mA/um at 2 mA and to keep the head term near 17 ohm
+xrbp1 outn bp1 vss sky130_fd_pr__res_high_po w=20 l=4.86
+xrbp2 bp1 bp2 vss sky130_fd_pr__res_high_po w=20 l=4.86
+xrbp3 bp2 bp3 vss sky130_fd_pr__res_high_po w=20 l=4.86
+xrbp4 bp3 inp vss sky130_fd_pr__res_high_po w=20 l=4.86
+* met3 bottom plate (c1) on the summing node, where its substrate parasitic is lost in the element
+xcbp outn inp sky130_fd_pr__cap_mim_m3_1 w=186.4 l=186.4
+
+* range b, outp to inn
+xrbn1 outp bn1 vss sky130_fd_pr__res_high_po w=20 l=4.86
+xrbn2 bn1 bn2 vss sky130_fd_pr__res_high_po w=20 l=4.86
+xrbn3 bn2 bn3 vss sky130_fd_pr__res_high_po w=20 l=4.86
+xrbn4 bn3 inn vss sky130_fd_pr__res_high_po w=20 l=4.86
+xcbn outp inn sky130_fd_pr__cap_mim_m3_1 w=186.4 l=186.4
+
+* range a branch, outn to inp
+* r_x is 400 ohm less the 0.84 ohm switch at tt, so the parallel pair is 200 ohm
+xrxp1 outn xp1 vss sky130_fd_pr__res_high_po w=20 l=4.845
+xrxp2 xp1 xp2 vss sky130_fd_pr__res_high_po w=20 l=4.845
+xrxp3 xp2 xp3 vss sky130_fd_pr__res_high_po w=20 l=4.845
+xrxp4 xp3 midp vss sky130_fd_pr__res_high_po w=20 l=4.845
+xcxp outn midp sky130_fd_pr__cap_mim_m3_1 w=99.6 l=99.6
+
+* range a switch, inp side
+* the summing node near 0.7 V leaves the pfet almost off, so the nfet is sized alone for 10 ohm at ss_cold
+* p-well on vss, because a source-tied well needs a deep n-well and its drain junction would forward bias in range b
+xmsp midp enable_a inp vss sky130_fd_pr__nfet_01v8 w=2400 l=0.15 nf=48 ad=696 as=696 pd=2428 ps=2428
+xmspp midp enable_a_n inp vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=4 ad=58 as=58 pd=202.3 ps=202.3
+
+* range a branch, outp to inn
+xrxn1 outp xn1 vss sky130_fd_pr__res_high_po w=20 l=4.845
+xrxn2 xn1 xn2 vss sky130_fd_pr__res_high_po w=20 l=4.845
+xrxn3 xn2 xn3 vss sky130_fd_pr__res_high_po w=20 l=4.845
+xrxn4 xn3 midn vss sky130_fd_pr__res_high_po w=20 l=4.845
+xcxn outp midn sky130_fd_pr__cap_mim_m3_1 w=99.6 l=99.6
+
+* range a switch, inn side
+xmsn midn enable_a inn vss sky130_fd_pr__nfet_01v8 w=2400 l=0.15 nf=48 ad=696 as=696 pd=2428 ps=2428
+xmsnp midn enable_a_n inn vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=4 ad=58 as=58 pd=202.3 ps=202.3
+
+* wire estimates
+cwinp inp vss 50f
+cwinn inn vss 50f
+cwoutp outp vss 50f
+cwoutn outn vss 50f
+cwmidp midp vss 30f
+cwmidn midn vss 30f
+cwen enable_a vss 40f
+cwenn enable_a_n vss 20f
+cwbp1 bp1 vss 10f
+cwbp2 bp2 vss 10f
+cwbp3 bp3 vss 10f
+cwbn1 bn1 vss 10f
+cwbn2 bn2 vss 10f
+cwbn3 bn3 vss 10f
+cwxp1 xp1 vss 10f
+cwxp2 xp2 vss 10f
+cwxp3 xp3 vss 10f
+cwxn1 xn1 vss 10f
+cwxn2 xn2 vss 10f
+cwxn3 xn3 vss 10f
+.ends rx_range
