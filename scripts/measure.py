@@ -60,12 +60,14 @@ def middlebrook(voltage_ratio, current_ratio):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
-def loop_margin(frequency, loop_gain):
+def loop_margin(frequency, loop_gain, positive_at_low=True):
     """Crossover frequency and phase margin of a negative-feedback loop gain T.
 
-    T is defined so that it is large and positive at low frequency. The first
-    downward crossing of |T| = 1 is taken; the phase is unwrapped from the
-    lowest frequency.
+    The last downward crossing of |T| = 1 is taken, and the margin is 180 degrees
+    plus the phase there, wrapped into (-360, 0]. With positive_at_low, T must be
+    positive at the lowest frequency, which catches a probe of the wrong sign.
+    Without it, T may start negative, as a return ratio does when the loop broken
+    there encloses an inner loop that is unstable alone.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(loop_gain, dtype=complex)
@@ -78,19 +80,20 @@ def loop_margin(frequency, loop_gain):
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below 1 at the lowest frequency")
-    if abs(np.angle(gain[0], deg=True)) > 90:
+    if positive_at_low and abs(np.angle(gain[0], deg=True)) > 90:
         raise MeasureError("loop gain is not positive at low frequency (sign of the probe)")
 
-    below = np.nonzero(magnitude <= 1)[0]
-    if below.size == 0:
+    falling = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if falling.size == 0:
         raise MeasureError("loop gain never falls to 1")
-    upper = below[0]
-    lower = upper - 1
-    phase = np.unwrap(np.angle(gain))
+    lower = falling[-1]
+    upper = lower + 1
     share = math.log(magnitude[lower]) / (math.log(magnitude[lower]) - math.log(magnitude[upper]))
     log_f = math.log(frequency[lower]) + share * (math.log(frequency[upper]) - math.log(frequency[lower]))
-    crossing_phase = phase[lower] + share * (phase[upper] - phase[lower])
-    return math.exp(log_f), 180.0 + math.degrees(crossing_phase)
+    step = np.angle(gain[upper] / gain[lower])
+    crossing_phase = math.degrees(np.angle(gain[lower]) + share * step)
+    wrapped = (crossing_phase % 360.0) - 360.0
+    return math.exp(log_f), 180.0 + wrapped
 
 
 def tone(time, signal, frequency, start, stop):

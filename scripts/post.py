@@ -39,7 +39,9 @@ def loop(folder):
         if not np.array_equal(voltage["frequency"], current["frequency"]):
             raise MeasureError(f"range {scope}: the two injections have different frequencies")
         gain = middlebrook(-voltage["vy"] / voltage["vx"], -current["iy"] / current["ix"])
-        crossing, margin = loop_margin(voltage["frequency"], gain)
+        # the pair's own common-mode path through Rf can make the return ratio negative below 1 MHz
+        crossing, margin = loop_margin(voltage["frequency"], gain, positive_at_low=False)
+        figure(f"cm_{scope}_low_phase_deg", float(np.angle(gain[0], deg=True)))
         figure(f"pm_cm_{scope}_deg", margin)
         figure(f"fc_cm_{scope}_mhz", crossing / 1e6)
 

@@ -75,6 +75,21 @@ def test_swapped_probe_sign_fails():
         loop_margin(frequency, -two_pole(frequency, 1e4, 1e3, 2e7))
 
 
+def test_margin_of_a_return_ratio_that_starts_negative():
+    # an inner loop, unstable alone, gives T = -60 at low frequency; the margin is read at crossover
+    frequency = np.logspace(1, 10, 721)
+    gain = -60 * (1 + 1j * frequency / 2e5) / ((1 + 1j * frequency / 1e5) * (1 - 1j * frequency / 5e7))
+    gain = gain * (1 / (1 + 1j * frequency / 3e6)) * 10
+    crossing, margin = loop_margin(frequency, gain, positive_at_low=False)
+    at = -60 * (1 + 1j * crossing / 2e5) / ((1 + 1j * crossing / 1e5) * (1 - 1j * crossing / 5e7))
+    at = at * 10 / (1 + 1j * crossing / 3e6)
+    assert abs(at) == pytest.approx(1, rel=0.02)
+    expected = 180 + ((math.degrees(np.angle(at)) % 360) - 360)
+    assert margin == pytest.approx(expected, abs=0.3)
+    with pytest.raises(MeasureError):
+        loop_margin(frequency, gain)
+
+
 def test_loop_without_crossing_fails():
     frequency = np.logspace(1, 5, 100)
     with pytest.raises(MeasureError):

@@ -1,0 +1,43 @@
+ac: closed-loop transimpedance of one channel in both ranges
+.include $ROOT/benches/cmut.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/rx_channel.spice
+
+.param rng=0 cp=915p
+vdd vdd 0 {vdd}
+xio vdd 0 ibias vcm inp inn outp outn 0 bench_io
+vrange rsrc 0 {rng*vdd}
+rrange rsrc range 1k
+iin 0 inp dc 0 ac 1
+xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
+
+.control
+foreach scope a b
+  strcmp other $scope b
+  if $other = 0
+    alterparam rng=1
+    reset
+  end
+  ac dec 40 1k 200meg
+  let zt = vm(outp,outn)
+  let gain = vm(outp,outn)/vm(inp,inn)
+  meas ac zlf find zt at=10k
+  let limit = zlf/sqrt(2)
+  meas ac bw when zt=limit fall=1
+  meas ac gain1m find gain at=1meg
+  let bw_mhz = bw/1e6
+  let gbp = gain1m*1e6
+  let gbp_mhz = gbp/1e6
+  if $other = 0
+    let rf = 400
+  else
+    let rf = 200
+  end
+  let formula_mhz = sqrt(gbp/(2*pi*rf*915p))/1e6
+  echo "zt_{$scope}_lf_ohm = $&zlf"
+  echo "bw_{$scope}_mhz = $&bw_mhz"
+  echo "gbp_{$scope}_mhz = $&gbp_mhz"
+  echo "bw_formula_{$scope}_mhz = $&formula_mhz"
+end
+.endc
+.end

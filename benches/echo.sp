@@ -1,0 +1,31 @@
+echo: a 3.5 MHz burst in the motional branch, through both ranges
+.include $ROOT/benches/cmut.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/rx_channel.spice
+
+* eight cycles under a raised-cosine envelope, about 0.5 mA of motional current
+.param rng=0 cycles=8 frequency=3.5meg amplitude=0.1
+vdd vdd 0 {vdd}
+xio vdd 0 ibias vcm inp inn outp outn drive bench_io
+vim drive foot 0
+bburst foot 0 v = {amplitude}*sin(2*pi*frequency*time)*(time < cycles/frequency ? 0.5*(1 - cos(2*pi*frequency*time/cycles)) : 0)
+vrange rsrc 0 {rng*vdd}
+rrange rsrc range 1k
+xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach scope a b
+  strcmp other $scope b
+  if $other = 0
+    alterparam rng=1
+    reset
+  end
+  tran 2n 6u 0 2n
+  let vod = v(outp,outn)
+  let im = i(vim)
+  wrdata echo_{$scope}.txt vod im
+end
+.endc
+.end

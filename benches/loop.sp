@@ -1,0 +1,79 @@
+loop: differential and common-mode loop gain in both ranges
+.include $ROOT/benches/cmut.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/channel_probed.spice
+.include $ROOT/cells/rx_channel.spice
+
+.param rng=0 vdm=0 vcmv=0 icmi=0 iclosed=0
+vdd vdd 0 {vdd}
+vrange rsrc 0 {rng*vdd}
+rrange rsrc range 1k
+
+* probed channel: series probes at the pair gates, where the source is the element and the load a gate
+xio vdd 0 ibias vcm inp inn outp outn 0 bench_io
+xdut 0 ibias vcm inp inn outp outn range gp gn cmdrive cmgate vdd vdd vdd vdd vdd rx_channel_probed
+vpp gp inp dc 0 ac {vdm/2}
+vpn gn inn dc 0 ac {-vdm/2}
+
+* double injection at cmfb, voltage in series and current into the gate side
+vcmv cmnode cmdrive dc 0 ac {vcmv}
+vcmam cmnode cmgate dc 0
+icmi 0 cmnode dc 0 ac {icmi}
+iinp 0 inp dc 0 ac {iclosed}
+
+* reference channel for the closed-loop check
+xioref vdd 0 ibiasref vcmref inpref innref outpref outnref 0 bench_io
+xref vdd 0 ibiasref vcmref inpref innref outpref outnref range rx_channel
+iinref 0 inpref dc 0 ac {iclosed}
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach scope a b
+  strcmp other $scope b
+  if $other = 0
+    alterparam rng=1
+  end
+
+  alterparam vdm=1
+  alterparam vcmv=0
+  alterparam icmi=0
+  alterparam iclosed=0
+  reset
+  ac dec 20 1 1g
+  let xp = v(gp)
+  let xn = v(gn)
+  let yp = v(inp)
+  let yn = v(inn)
+  wrdata loop_dm_{$scope}.txt xp xn yp yn
+  let gain = vm(outp,outn)/vm(gp,gn)
+  meas ac gain1m find gain at=1meg
+  let gbp_mhz = gain1m
+  echo "gbp_mhz = $&gbp_mhz"
+
+  alterparam vdm=0
+  alterparam vcmv=1
+  reset
+  ac dec 20 1 1g
+  let vx = v(cmnode)
+  let vy = v(cmdrive)
+  wrdata loop_cmv_{$scope}.txt vx vy
+
+  alterparam vcmv=0
+  alterparam icmi=1
+  reset
+  ac dec 20 1 1g
+  let ix = i(vcmam)
+  let iy = -i(vcmv)
+  wrdata loop_cmi_{$scope}.txt ix iy
+
+  alterparam icmi=0
+  alterparam iclosed=1
+  reset
+  ac lin 3 1meg 5meg
+  let mismatch = abs(db(vm(outp,outn)) - db(vm(outpref,outnref)))
+  meas ac worst max mismatch
+  echo "zt_probe_mismatch_{$scope}_db = $&worst"
+end
+.endc
+.end

@@ -1,0 +1,42 @@
+power: idle supply power of one channel, with each block's current
+.include $ROOT/benches/cmut.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/channel_probed.spice
+
+vdd vdd 0 {vdd}
+xio vdd 0 ibias vcm inp inn outp outn 0 bench_io
+vrange rsrc 0 0
+rrange rsrc range 1k
+xdut 0 ibias vcm inp inn outp outn range inp inn cmfb cmfb vddbias vddfc vddout vddcmfb vddrange rx_channel_probed
+vbias vdd vddbias 0
+vfc vdd vddfc 0
+vout vdd vddout 0
+vcmfb vdd vddcmfb 0
+vrng vdd vddrange 0
+
+.control
+tran 5n 3u
+meas tran itotal avg i(vdd) from=2u to=3u
+meas tran ibias avg i(vbias) from=2u to=3u
+meas tran ifc avg i(vfc) from=2u to=3u
+meas tran iout avg i(vout) from=2u to=3u
+meas tran icmfb avg i(vcmfb) from=2u to=3u
+meas tran irange avg i(vrng) from=2u to=3u
+let supply = v(vdd)[length(v(vdd))-1]
+* the 50 uA reference comes from vdd through the bench source and is counted in the total
+let power = -1000*supply*itotal
+let blocks = 1000*supply*(ibias + ifc + iout + icmfb + irange + 50u)
+let ma_bias = 1000*ibias
+let ma_fc = 1000*ifc
+let ma_out = 1000*iout
+let ma_cmfb = 1000*icmfb
+let ma_range = 1000*irange
+echo "power_mw = $&power"
+echo "blocks_mw = $&blocks"
+echo "i_bias_ma = $&ma_bias"
+echo "i_fc_ma = $&ma_fc"
+echo "i_out_ma = $&ma_out"
+echo "i_cmfb_ma = $&ma_cmfb"
+echo "i_range_ma = $&ma_range"
+.endc
+.end

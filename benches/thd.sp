@@ -1,0 +1,29 @@
+thd: range A distortion at 3 MHz and 1.0 Vpp differential output
+.include $ROOT/benches/cmut.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/rx_channel.spice
+
+* the motional branch is 282 ohm at 3 MHz, so 0.71 V gives about 2.5 mA and 1.0 Vpp in range A
+.param amplitude=0.71
+vdd vdd 0 {vdd}
+xio vdd 0 ibias vcm inp inn outp outn drive bench_io
+vdrive drive 0 dc 0 sin(0 {amplitude} 3meg)
+vrange rsrc 0 0
+rrange rsrc range 1k
+xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
+
+.control
+set wr_singlescale
+set wr_vecnames
+* two passes: the second drive is scaled by the swing that the first gave
+tran 1n 4u 0 1n
+meas tran swing pp v(outp,outn) from=2u to=4u
+let scaled = 0.71*1.0/swing
+alterparam amplitude=$&scaled
+reset
+tran 1n 4u 0 1n
+let vod = v(outp,outn)
+wrdata thd.txt vod
+echo "thd_drive_v = $&scaled"
+.endc
+.end

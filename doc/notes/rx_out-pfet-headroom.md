@@ -1,0 +1,16 @@
+# rx_out pfet headroom at ss_cold
+
+The floating pfet bias stacks two pfet source-gate voltages and a current sink between the rails, so the
+stack has to fit into 1.62 V at ss_cold. At l = 0.15 um and 2.5 uA/um the pfet needs 0.81 V at tt and
+0.94 V at ss_cold. At that density the stack has no room left for the sink, and the floating pair has
+almost no drain voltage.
+
+The output pfet was therefore widened to 8000 um (0.31 uA/um at 2.5 mA), and the floating pfet and its
+replica run at 0.02 to 0.03 uA/um. Each of these pfets sits in its own well tied to its source. The
+resulting margins at ss_cold are listed below.
+
+| Quantity at ss_cold | Value |
+|---|---|
+| vbabp (drain of the replica sink) | 0.25 V |
+| Floating pair drain-source voltage | 0.23 V |
+| vdd minus vbabn (replica source) | 0.21 V |
