@@ -13,6 +13,9 @@ vrange rsrc 0 {rng*vdd}
 rrange rsrc range 1k
 xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
 
+* the operating point needs a start near the working point, since the outputs at vdd are a second solution
+.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)=1.19 v(xdut.on)=1.19
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -23,7 +26,7 @@ foreach scope a b
     reset
   end
   tran 2n 6u 0 2n
-  let vod = v(outp,outn)
+  let vod = v(outp) - v(outn)
   let im = i(vim)
   wrdata echo_{$scope}.txt vod im
 end

@@ -9,6 +9,9 @@ vrange rsrc 0 {vdd}
 rrange rsrc range 1k
 xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
 
+* the operating point needs a start near the working point, since the outputs at vdd are a second solution
+.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)=1.19 v(xdut.on)=1.19
+
 .control
 * a failed operating point would pass silently as a transient one, so the figures come from the end of a run
 tran 5n 3u

@@ -10,14 +10,16 @@ rrange rsrc range 1k
 iin 0 inp dc 0 ac 1
 xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
 
+* the operating point needs a start near the working point, since the outputs at vdd are a second solution
+.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)=1.19 v(xdut.on)=1.19
+
 .control
 * the sparse solver stays, because KLU breaks .noise
-noise v(outp,outn) iin dec 20 100k 10meg
+* meas does not read noise plots, so the middle of three points at 3 MHz is taken
+noise v(outp,outn) iin lin 3 2.999meg 3.001meg
 setplot noise1
-meas noise inoise3m find inoise_spectrum at=3meg
-meas noise onoise3m find onoise_spectrum at=3meg
-let in_pa = inoise3m*1e12
-let out_nv = onoise3m*1e9
+let in_pa = inoise_spectrum[1]*1e12
+let out_nv = onoise_spectrum[1]*1e9
 echo "in_b_pa = $&in_pa"
 echo "out_b_nv = $&out_nv"
 .endc

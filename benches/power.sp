@@ -8,6 +8,9 @@ xio vdd 0 ibias vcm inp inn outp outn 0 bench_io
 vrange rsrc 0 0
 rrange rsrc range 1k
 xdut 0 ibias vcm inp inn outp outn range inp inn cmfb cmfb vddbias vddfc vddout vddcmfb vddrange rx_channel_probed
+
+* the operating point needs a start near the working point, since the outputs at vdd are a second solution
+.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)=1.19 v(xdut.on)=1.19
 vbias vdd vddbias 0
 vfc vdd vddfc 0
 vout vdd vddout 0

@@ -12,18 +12,22 @@ vrange rsrc 0 0
 rrange rsrc range 1k
 xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
 
+* the operating point needs a start near the working point, since the outputs at vdd are a second solution
+.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)=1.19 v(xdut.on)=1.19
+
 .control
 set wr_singlescale
 set wr_vecnames
 * two passes: the second drive is scaled by the swing that the first gave
 tran 1n 4u 0 1n
-meas tran swing pp v(outp,outn) from=2u to=4u
+let vod = v(outp) - v(outn)
+meas tran swing pp vod from=2u to=4u
 let scaled = 0.71*1.0/swing
+echo "thd_drive_v = $&scaled"
 alterparam amplitude=$&scaled
 reset
 tran 1n 4u 0 1n
-let vod = v(outp,outn)
+let vod = v(outp) - v(outn)
 wrdata thd.txt vod
-echo "thd_drive_v = $&scaled"
 .endc
 .end

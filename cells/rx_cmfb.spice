@@ -1,12 +1,15 @@
 * rx_cmfb: continuous-time common-mode feedback amplifier
 .subckt rx_cmfb vdd vss outp outn vcm cmfb vbn vbp
 
-* common-mode sense
-* the caps are sized against about 0.7 pF of pair gate on mid, which holds the fast sense gain near 0.85
+* common-mode sense, 30 k per side
 xrsp outp mid vss sky130_fd_pr__res_high_po w=0.69 l=62
 xrsn outn mid vss sky130_fd_pr__res_high_po w=0.69 l=62
-xcsp mid outp sky130_fd_pr__cap_mim_m3_1 w=31 l=32
-xcsn mid outn sky130_fd_pr__cap_mim_m3_1 w=31 l=32
+
+* lag-lead on the sense midpoint, about 1/3 above 1 MHz
+* the cm loop has no feedback factor, so it would cross over at twice the dm loop, where the output
+* pole and the mirror poles sit; the lag brings it down to about the dm crossover
+xrlag mid lag vss sky130_fd_pr__res_high_po w=1 l=10.4
+xclag lag vss sky130_fd_pr__cap_mim_m3_1 w=145 l=145
 
 * offset pairs
 * two pairs at 1 to 9 widths, offset in opposite directions, set the gain to about 2 mS per side.

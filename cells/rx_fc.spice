@@ -12,13 +12,13 @@ xm1 fp inp cs cs sky130_fd_pr__pfet_01v8 w=2400 l=0.15 nf=24 ad=696 as=696 pd=24
 xm2 fn inn cs cs sky130_fd_pr__pfet_01v8 w=2400 l=0.15 nf=24 ad=696 as=696 pd=2414 ps=2414
 
 * folding sinks, long for matching and low noise
-* fixed part 0.1 mA from vbn, cmfb part 0.7 mA at balance
+* fixed part 0.1 mA from vbn, cmfb part 0.61 mA at balance, which is what the loads and the output stage leave
 * the fixed part stays well under the 0.3 mA load, so with the pair cut off by a high common mode
 * the cmfb part alone decides, and the loop cannot latch with the outputs at vdd
 xmsp fp vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=100.6 ps=100.6
 xmsn fn vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=100.6 ps=100.6
-xmcp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w=700 l=1 nf=7 ad=203 as=203 pd=704 ps=704
-xmcn fn cmfb vss vss sky130_fd_pr__nfet_01v8 w=700 l=1 nf=7 ad=203 as=203 pd=704 ps=704
+xmcp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w=610 l=1 nf=7 ad=177 as=177 pd=614 ps=614
+xmcn fn cmfb vss vss sky130_fd_pr__nfet_01v8 w=610 l=1 nf=7 ad=177 as=177 pd=614 ps=614
 
 * nmos cascodes, 0.3 mA at 2 uA/um like the bias replica
 xmncp op vbnc fp vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=3 ad=43.5 as=43.5 pd=152 ps=152

@@ -30,7 +30,7 @@ xrxp1 outn xp1 vss sky130_fd_pr__res_high_po w=20 l=4.845
 xrxp2 xp1 xp2 vss sky130_fd_pr__res_high_po w=20 l=4.845
 xrxp3 xp2 xp3 vss sky130_fd_pr__res_high_po w=20 l=4.845
 xrxp4 xp3 midp vss sky130_fd_pr__res_high_po w=20 l=4.845
-xcxp outn midp sky130_fd_pr__cap_mim_m3_1 w=99.6 l=99.6
+xcxp outn midp sky130_fd_pr__cap_mim_m3_1 w=141.4 l=141.4
 
 * range a switch, inp side
 * the summing node near 0.7 V leaves the pfet almost off, so the nfet is sized alone for 10 ohm at ss_cold
@@ -43,7 +43,7 @@ xrxn1 outp xn1 vss sky130_fd_pr__res_high_po w=20 l=4.845
 xrxn2 xn1 xn2 vss sky130_fd_pr__res_high_po w=20 l=4.845
 xrxn3 xn2 xn3 vss sky130_fd_pr__res_high_po w=20 l=4.845
 xrxn4 xn3 midn vss sky130_fd_pr__res_high_po w=20 l=4.845
-xcxn outp midn sky130_fd_pr__cap_mim_m3_1 w=99.6 l=99.6
+xcxn outp midn sky130_fd_pr__cap_mim_m3_1 w=141.4 l=141.4
 
 * range a switch, inn side
 xmsn midn enable_a inn vss sky130_fd_pr__nfet_01v8 w=2400 l=0.15 nf=48 ad=696 as=696 pd=2428 ps=2428

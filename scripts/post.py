@@ -15,6 +15,9 @@ from measure import (MeasureError, loop_margin, middlebrook, peak_to_peak, read_
                      settle_time, spectrum_at, thd_dbc)
 
 VCM = 0.7
+VOCM_WINDOW = 0.05
+SETTLE_BAND = 0.01
+SETTLE_TAIL = 1e-6
 THD_FREQUENCY = 3e6
 THD_TARGET_VPP = 1.0
 THD_PERIODS = 6
@@ -70,9 +73,13 @@ def echo(folder):
 def startup(folder):
     for case, start in (("ramp", 2e-6), ("preset", 0.0)):
         data = read_wrdata(os.path.join(folder, f"startup_{case}.txt"), ["outp", "outn"])
-        common = 0.5 * (data["outp"] + data["outn"])
-        differential = data["outp"] - data["outn"]
-        seconds = settle_time(data["time"], [common, differential], [VCM, 0.0], [0.025, 0.010], start)
+        time = data["time"]
+        tail = time >= time[-1] - SETTLE_TAIL
+        finals = [float(np.mean(data[name][tail])) for name in ("outp", "outn")]
+        common = 0.5 * sum(finals)
+        if abs(common - VCM) > VOCM_WINDOW:
+            raise MeasureError(f"{case}: the outputs end at {common:.3f} V, outside {VCM} V +- {VOCM_WINDOW} V")
+        seconds = settle_time(time, [data["outp"], data["outn"]], finals, [SETTLE_BAND] * 2, start)
         figure("settle_us", seconds * 1e6)
 
 

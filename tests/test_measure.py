@@ -258,10 +258,18 @@ def test_post_startup_and_a_missing_case(tmp_path):
     settled = np.where(time < 2e-6, 0.0, 0.7 + 0.5 * np.exp(-(time - 2e-6) / 1e-6))
     write_wrdata(tmp_path / "startup_ramp.txt", {"time": time, "outp": settled, "outn": settled})
     assert run_post("startup", tmp_path).returncode == 1
-    preset = 0.7 + 1.1 * np.exp(-time / 2e-6)
-    write_wrdata(tmp_path / "startup_preset.txt", {"time": time, "outp": preset, "outn": preset})
+    preset = 0.72 + 1.1 * np.exp(-time / 2e-6)
+    write_wrdata(tmp_path / "startup_preset.txt", {"time": time, "outp": preset, "outn": preset - 0.004})
     result = run_post("startup", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)["settle_us"]
-    assert values[0] == pytest.approx(math.log(0.5 / 0.025), rel=0.01)
-    assert values[1] == pytest.approx(2 * math.log(1.1 / 0.025), rel=0.01)
+    assert values[0] == pytest.approx(math.log(0.5 / 0.01), rel=0.01)
+    assert values[1] == pytest.approx(2 * math.log(1.1 / 0.01), rel=0.01)
+
+
+def test_post_startup_latched_at_vdd_fails(tmp_path):
+    time = np.linspace(0, 20e-6, 2001)
+    high = np.full_like(time, 1.8)
+    for case in ("ramp", "preset"):
+        write_wrdata(tmp_path / f"startup_{case}.txt", {"time": time, "outp": high, "outn": high})
+    assert run_post("startup", tmp_path).returncode == 1
