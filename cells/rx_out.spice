@@ -1,7 +1,7 @@
 .subckt rx_out vdd vss op on outp outn vbp vbpc vbnc vbn
 
-* miller branch values, shared by all four branches (13 pF, 300 ohm)
-.param cc_w=45 cc_l=45 rz_w=5 rz_l=29.5
+* miller branch values, shared by all four branches (2.3 pF, 2 kohm)
+.param cc_w=34 cc_l=34 rz_w=5 rz_l=29.5
 
 * floating pfet gate bias
 * the pfet replicas run below the density of the devices they copy, which offsets the drain-induced
