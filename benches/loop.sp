@@ -27,8 +27,8 @@ xref vdd 0 ibiasref vcmref inpref innref outpref outnref range rx_channel
 iinref 0 inpref dc 0 ac {iclosed}
 
 * the operating point needs a start near the working point, since the outputs at vdd are a second solution
-.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)=1.19 v(xdut.on)=1.19
-.nodeset v(outpref)=0.7 v(outnref)=0.7 v(inpref)=0.7 v(innref)=0.7 v(xref.op)=1.19 v(xref.on)=1.19
+.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)={vdd-0.65} v(xdut.on)={vdd-0.65}
+.nodeset v(outpref)=0.7 v(outnref)=0.7 v(inpref)=0.7 v(innref)=0.7 v(xref.op)={vdd-0.65} v(xref.on)={vdd-0.65}
 
 .control
 set wr_singlescale

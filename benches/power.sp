@@ -10,7 +10,7 @@ rrange rsrc range 1k
 xdut 0 ibias vcm inp inn outp outn range inp inn cmfb cmfb vddbias vddfc vddout vddcmfb vddrange rx_channel_probed
 
 * the operating point needs a start near the working point, since the outputs at vdd are a second solution
-.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)=1.19 v(xdut.on)=1.19
+.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)={vdd-0.65} v(xdut.on)={vdd-0.65}
 vbias vdd vddbias 0
 vfc vdd vddfc 0
 vout vdd vddout 0
