@@ -25,7 +25,7 @@ xnout_p outp gn_p vss vss sky130_fd_pr__nfet_01v8 w=4000 l=0.15 nf=40 ad=1160 as
 * outp floating pair
 * the l=1 nfet carries about 90 % of the control current and sets the quiescent current. the short
 * floating pfet drifts with vds and vdd, so it is kept to a small share to limit the corner spread.
-xpfloat_p gn_p vbabp op op sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=6 ad=174 as=174 pd=603.48 ps=603.48
+xpfloat_p gn_p vbabp op op sky130_fd_pr__pfet_01v8 w=3600 l=0.15 nf=36 ad=1044.0 as=1044.0 pd=3620.88 ps=3620.88
 xnfloat_p op vbabn gn_p vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=4 ad=104.4 as=104.4 pd=362.32 ps=362.32
 
 * outp control source and sink, 20 units each
@@ -52,7 +52,7 @@ xpout_n outn on vdd vdd sky130_fd_pr__pfet_01v8 w=8000 l=0.15 nf=80 ad=2320 as=2
 xnout_n outn gn_n vss vss sky130_fd_pr__nfet_01v8 w=4000 l=0.15 nf=40 ad=1160 as=1160 pd=4023.2 ps=4023.2
 
 * outn floating pair
-xpfloat_n gn_n vbabp on on sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=6 ad=174 as=174 pd=603.48 ps=603.48
+xpfloat_n gn_n vbabp on on sky130_fd_pr__pfet_01v8 w=3600 l=0.15 nf=36 ad=1044.0 as=1044.0 pd=3620.88 ps=3620.88
 xnfloat_n on vbabn gn_n vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=4 ad=104.4 as=104.4 pd=362.32 ps=362.32
 
 * outn control source and sink
