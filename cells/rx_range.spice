@@ -3,8 +3,8 @@
 
 * range decode, low selects range a
 * the pin sees only the first inverter, which also drives the large nfet switch gates
-xmi1n enable_a range vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmi1p enable_a range vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xmi1n enable_a range vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=13.16 ps=13.16
+xmi1p enable_a range vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=6.96 as=6.96 pd=25.16 ps=25.16
 xmi2n enable_a_n enable_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmi2p enable_a_n enable_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
@@ -25,28 +25,28 @@ xrbn4 bn3 inn vss sky130_fd_pr__res_high_po w=20 l=4.86
 xcbn outp inn sky130_fd_pr__cap_mim_m3_1 w=186.4 l=186.4
 
 * range a branch, outn to inp
-* r_x is 400 ohm less the 0.84 ohm switch at tt, so the parallel pair is 200 ohm
-xrxp1 outn xp1 vss sky130_fd_pr__res_high_po w=20 l=4.845
-xrxp2 xp1 xp2 vss sky130_fd_pr__res_high_po w=20 l=4.845
-xrxp3 xp2 xp3 vss sky130_fd_pr__res_high_po w=20 l=4.845
-xrxp4 xp3 midp vss sky130_fd_pr__res_high_po w=20 l=4.845
+* r_x is 400 ohm less the 0.28 ohm switch at tt, so the parallel pair is 200 ohm
+xrxp1 outn xp1 vss sky130_fd_pr__res_high_po w=20 l=4.854
+xrxp2 xp1 xp2 vss sky130_fd_pr__res_high_po w=20 l=4.854
+xrxp3 xp2 xp3 vss sky130_fd_pr__res_high_po w=20 l=4.854
+xrxp4 xp3 midp vss sky130_fd_pr__res_high_po w=20 l=4.854
 xcxp outn midp sky130_fd_pr__cap_mim_m3_1 w=141.4 l=141.4
 
 * range a switch, inp side
 * the summing node near 0.7 V leaves the pfet almost off, so the nfet is sized alone for 10 ohm at ss_cold
 * p-well on vss, because a source-tied well needs a deep n-well and its drain junction would forward bias in range b
-xmsp midp enable_a inp vss sky130_fd_pr__nfet_01v8 w=2400 l=0.15 nf=48 ad=696 as=696 pd=2428 ps=2428
+xmsp midp enable_a inp vss sky130_fd_pr__nfet_01v8 w=7200 l=0.15 nf=144 ad=2088 as=2088 pd=7284 ps=7284
 xmspp midp enable_a_n inp vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=4 ad=58 as=58 pd=202.3 ps=202.3
 
 * range a branch, outp to inn
-xrxn1 outp xn1 vss sky130_fd_pr__res_high_po w=20 l=4.845
-xrxn2 xn1 xn2 vss sky130_fd_pr__res_high_po w=20 l=4.845
-xrxn3 xn2 xn3 vss sky130_fd_pr__res_high_po w=20 l=4.845
-xrxn4 xn3 midn vss sky130_fd_pr__res_high_po w=20 l=4.845
+xrxn1 outp xn1 vss sky130_fd_pr__res_high_po w=20 l=4.854
+xrxn2 xn1 xn2 vss sky130_fd_pr__res_high_po w=20 l=4.854
+xrxn3 xn2 xn3 vss sky130_fd_pr__res_high_po w=20 l=4.854
+xrxn4 xn3 midn vss sky130_fd_pr__res_high_po w=20 l=4.854
 xcxn outp midn sky130_fd_pr__cap_mim_m3_1 w=141.4 l=141.4
 
 * range a switch, inn side
-xmsn midn enable_a inn vss sky130_fd_pr__nfet_01v8 w=2400 l=0.15 nf=48 ad=696 as=696 pd=2428 ps=2428
+xmsn midn enable_a inn vss sky130_fd_pr__nfet_01v8 w=7200 l=0.15 nf=144 ad=2088 as=2088 pd=7284 ps=7284
 xmsnp midn enable_a_n inn vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=4 ad=58 as=58 pd=202.3 ps=202.3
 
 * wire estimates
