@@ -8,8 +8,8 @@ xmtail cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4000 l=0.5 nf=40 ad=1160 as=1160
 * input pair, 0.5 mA per side in weak inversion
 * minimum length and 2.4 mm per side, because Vsg plus the tail must stay under 0.86 V at ss_cold
 * n-well tied to the common source to drop the body effect
-xm1 fp inp cs cs sky130_fd_pr__pfet_01v8 w=2400 l=0.15 nf=24 ad=696 as=696 pd=2414 ps=2414
-xm2 fn inn cs cs sky130_fd_pr__pfet_01v8 w=2400 l=0.15 nf=24 ad=696 as=696 pd=2414 ps=2414
+xm1 fp inp cs cs sky130_fd_pr__pfet_01v8 w=4800 l=0.15 nf=48 ad=1392 as=1392 pd=4828 ps=4828
+xm2 fn inn cs cs sky130_fd_pr__pfet_01v8 w=4800 l=0.15 nf=48 ad=1392 as=1392 pd=4828 ps=4828
 
 * folding sinks, long for matching and low noise
 * fixed part 0.1 mA from vbn, cmfb part 0.61 mA at balance, which is what the loads and the output stage leave
