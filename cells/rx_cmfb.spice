@@ -5,11 +5,11 @@
 xrsp outp mid vss sky130_fd_pr__res_high_po w=0.69 l=62
 xrsn outn mid vss sky130_fd_pr__res_high_po w=0.69 l=62
 
-* lag-lead on the sense midpoint, about 1/3 above 1 MHz
+* lag-lead on the sense midpoint, about 1/6 above 1 MHz
 * the cm loop has no feedback factor, so it would cross over at twice the dm loop, where the output
 * pole and the mirror poles sit; the lag brings it down to about the dm crossover
-xrlag mid lag vss sky130_fd_pr__res_high_po w=1 l=10.4
-xclag lag vss sky130_fd_pr__cap_mim_m3_1 w=145 l=145
+xrlag mid lag vss sky130_fd_pr__res_high_po w=1 l=8
+xclag lag vss sky130_fd_pr__cap_mim_m3_1 w=163 l=163
 
 * offset pairs
 * two pairs at 1 to 9 widths, offset in opposite directions, set the gain to about 2 mS per side.
@@ -35,7 +35,10 @@ xmp3 cmfb mirror vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.3 nf=1 ad=20.9 as=20.9
 xmfloor cmfb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=40.6 ps=40.6
 
 * output diode, 21 n_units
-xmd cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=210 l=1 nf=3 ad=60.9 as=60.9 pd=211.7 ps=211.7
+xmd cmfb cmfb dd vss sky130_fd_pr__nfet_01v8 w=210 l=1 nf=3 ad=60.9 as=60.9 pd=211.7 ps=211.7
+* degeneration matched to the rx_fc cmfb sinks, 300 ohm times 61/21
+xrdd dd vss vss sky130_fd_pr__res_high_po w=10 l=25.5
+cwdd dd vss 10f
 
 * wire estimates
 cwmid mid vss 20f

@@ -17,12 +17,17 @@ xm2 fn inn cs cs sky130_fd_pr__pfet_01v8 w=4800 l=0.15 nf=48 ad=1392 as=1392 pd=
 * the cmfb part alone decides, and the loop cannot latch with the outputs at vdd
 xmsp fp vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=100.6 ps=100.6
 xmsn fn vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=100.6 ps=100.6
-xmcp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w=610 l=1 nf=7 ad=177 as=177 pd=614 ps=614
-xmcn fn cmfb vss vss sky130_fd_pr__nfet_01v8 w=610 l=1 nf=7 ad=177 as=177 pd=614 ps=614
+xmcp fp cmfb dcp vss sky130_fd_pr__nfet_01v8 w=610 l=1 nf=7 ad=177 as=177 pd=614 ps=614
+xmcn fn cmfb dcn vss sky130_fd_pr__nfet_01v8 w=610 l=1 nf=7 ad=177 as=177 pd=614 ps=614
 
-* nmos cascodes, 0.3 mA at 2 uA/um like the bias replica
-xmncp op vbnc fp vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=3 ad=43.5 as=43.5 pd=152 ps=152
-xmncn on vbnc fn vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=3 ad=43.5 as=43.5 pd=152 ps=152
+* 300 ohm degeneration, matched by the cmfb output diode, so these sinks stop dominating the input noise
+xrdcp dcp vss vss sky130_fd_pr__res_high_po w=10 l=7.94
+xrdcn dcn vss vss sky130_fd_pr__res_high_po w=10 l=7.94
+
+* nmos cascodes, short and wide in weak inversion
+* the low vgs lifts the folding nodes to about 0.45 V, which the degenerated sinks need
+xmncp op vbnc fp vss sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=12 ad=348 as=348 pd=1207 ps=1207
+xmncn on vbnc fn vss sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=12 ad=348 as=348 pd=1207 ps=1207
 
 * pmos loads, 30 p_units, and cascodes at 1 uA/um like the bias replica
 xmlp lp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=12 ad=348 as=348 pd=1207 ps=1207
@@ -34,6 +39,8 @@ xmpcn on vbpc ln vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=3 ad=87 as=87 pd=30
 cwcs cs vss 100f
 cwfp fp vss 80f
 cwfn fn vss 80f
+cwdcp dcp vss 20f
+cwdcn dcn vss 20f
 cwop op vss 60f
 cwon on vss 60f
 cwlp lp vss 40f
