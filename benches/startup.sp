@@ -28,5 +28,16 @@ wrdata startup_ramp.txt outp outn
 let outp = v(outpb)
 let outn = v(outnb)
 wrdata startup_preset.txt outp outn
+
+* idle state after the preset start: supply current and the floating pair's drain-source voltage
+let float_p = v(xb.op) - v(xb.xout.gn_p)
+let float_n = v(xb.on) - v(xb.xout.gn_n)
+meas tran vds_p avg float_p from=18u to=20u
+meas tran vds_n avg float_n from=18u to=20u
+meas tran idle avg i(vfull) from=18u to=20u
+let idle_ma = -1000*idle
+let float_vds = min(vds_p, vds_n)
+echo "idle_ma = $&idle_ma"
+echo "float_vds_v = $&float_vds"
 .endc
 .end

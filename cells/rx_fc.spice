@@ -2,11 +2,12 @@
 .subckt rx_fc vdd vss inp inn op on cmfb vbp vbpc vbnc vbn
 
 * tail, 100 p_units for 1 mA
-* at ss_cold the pair source sits near 1.50 V, so the tail has only about 0.12 V and is kept in weak inversion
+* at ss_cold the tail keeps 0.23 V with the inputs at 0.70 V and 0.12 V at 0.81 V, so it runs in weak inversion
 xmtail cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4000 l=0.5 nf=40 ad=1160 as=1160 pd=4023 ps=4023
 
 * input pair, 0.5 mA per side in weak inversion
-* minimum length and 2.4 mm per side, because Vsg plus the tail must stay under 0.86 V at ss_cold
+* minimum length and 4.8 mm per side, because Vsg plus the tail must stay under 0.86 V at ss_cold
+* the extra width over 2.4 mm keeps the tail out of triode on the 3 MHz common-mode swing
 * n-well tied to the common source to drop the body effect
 xm1 fp inp cs cs sky130_fd_pr__pfet_01v8 w=4800 l=0.15 nf=48 ad=1392 as=1392 pd=4828 ps=4828
 xm2 fn inn cs cs sky130_fd_pr__pfet_01v8 w=4800 l=0.15 nf=48 ad=1392 as=1392 pd=4828 ps=4828
@@ -25,7 +26,7 @@ xrdcp dcp vss vss sky130_fd_pr__res_high_po w=10 l=7.94
 xrdcn dcn vss vss sky130_fd_pr__res_high_po w=10 l=7.94
 
 * nmos cascodes, short and wide in weak inversion
-* the low vgs lifts the folding nodes to about 0.45 V, which the degenerated sinks need
+* the low vgs lifts the folding nodes to about 0.36 V at ss_cold, which the degenerated sinks need
 xmncp op vbnc fp vss sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=12 ad=348 as=348 pd=1207 ps=1207
 xmncn on vbnc fn vss sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=12 ad=348 as=348 pd=1207 ps=1207
 

@@ -1,3 +1,4 @@
+* rx_out: class-ab output stage with floating-transistor quiescent control
 .subckt rx_out vdd vss op on outp outn vbp vbpc vbnc vbn
 
 * miller branch values, shared by all four branches (2.3 pF, 2 kohm)
@@ -23,8 +24,8 @@ xpout_p outp op vdd vdd sky130_fd_pr__pfet_01v8 w=8000 l=0.15 nf=80 ad=2320 as=2
 xnout_p outp gn_p vss vss sky130_fd_pr__nfet_01v8 w=4000 l=0.15 nf=40 ad=1160 as=1160 pd=4023.2 ps=4023.2
 
 * outp floating pair
-* the l=1 nfet carries about 90 % of the control current and sets the quiescent current. the short
-* floating pfet drifts with vds and vdd, so it is kept to a small share to limit the corner spread.
+* the l=1 nfet sets the quiescent current. the floating pfet is wide so that gn_p follows op and the
+* output nfet takes its share of the sinking, at the cost of a wider quiescent spread over corners.
 xpfloat_p gn_p vbabp op op sky130_fd_pr__pfet_01v8 w=3600 l=0.15 nf=36 ad=1044.0 as=1044.0 pd=3620.88 ps=3620.88
 xnfloat_p op vbabn gn_p vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=4 ad=104.4 as=104.4 pd=362.32 ps=362.32
 

@@ -24,3 +24,8 @@ The mirror ratio was raised to 4.8 (72/15) to make up for both.
 
 The ratio is not lowered further because ss_cold needs it to reach 0.8 mA at a midpoint of 0.4 V.
 The common-mode offset from this spread is within 15 mV of 0.7 V before mismatch.
+
+## Later change
+
+The rx_fc cmfb sinks are now 61 units each with 300 ohm of source degeneration, and the cmfb diode has
+the matching 871 ohm, so the mirror ratio and the balance above still hold.

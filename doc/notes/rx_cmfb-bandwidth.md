@@ -33,3 +33,9 @@ A l=0.5 mirror matches within 3 percent but places the mirror node near 52 MHz a
 Testbenches must give vbn and vbp the filter capacitance of rx_bias (1.8 pF).
 With a bare diode-connected reference shared by several copies of the block, the tail drains coupled into vbn through their overlap capacitance.
 The -3 dB point then read 21 MHz instead of 35 MHz.
+
+## Later change
+
+In the closed channel the sense caps were removed and a lag-lead network (3.0 kohm and 53 pF from the
+midpoint to vss) was put on the midpoint instead, because the common-mode loop has no feedback factor and
+crossed over near twice the differential loop. See the note on the common-mode loop.

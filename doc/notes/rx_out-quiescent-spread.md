@@ -21,3 +21,11 @@ op at low frequency, and the incremental gain from op to outp falls from 3.5 to 
 ss_cold. With a 3 MHz current drive into op giving 0.25 V peak on outp, the open-loop HD2 is -27 to
 -32 dBc per side at tt, ss_cold and ss_hot, and it cancels in the differential output. HD3 is -41 dBc or
 lower. A larger pfet share would raise the coupling but widen the spread of the quiescent current again.
+
+## Later change
+
+In the whole channel the weak coupling from op to gn_p left the output pfet to do nearly all of the
+sinking at ss_cold, and range A THD there was -35.9 dBc. The floating pfet was widened from 600 to
+3600 um, so that the output nfet follows op, and the quiescent spread was accepted in exchange. The
+channel idle current is now 8.99 mA at tt, 6.13 mA at ss_cold, 7.82 mA at ss_hot and 18.4 mA at
+ff_cold (startup bench, preset case, schematic).

@@ -28,3 +28,11 @@ The price of the vss well is a steep rise of on-resistance with the summing-node
 | 0.85 | 55.7 | 5.14 |
 
 Range A moves from 225.3 ohm to 226.4 ohm between 0.70 V and 0.76 V at ss_cold and reaches 237.6 ohm at 0.85 V. The summing-node common mode must therefore stay below about 0.8 V at the slow corners. Distortion from the switch is small because the switch sees only a few millivolts and the even-order term is common to both sides. With 1.0 Vpp differential at 3 MHz and 25 mV of virtual-ground error on the summing nodes, the network alone gives -82 dBc of differential THD at ss_cold.
+
+## Later change
+
+The input common mode swings by about 62 mV at 3 MHz in the THD test, and at ss_cold the slope of this
+table (about 77 ohm/V near 0.73 V) turned that swing into differential second harmonic. The nfet was
+tripled to 7200 um (144 fingers), which gave 0.9 dB at ss_cold, and R_X was raised to take out the
+0.28 ohm that the wider switch has at tt. The table above was measured on the 2400 um switch and was not
+run again.
