@@ -24,7 +24,8 @@ def main(argv):
         for axis, scope, ohm in zip(axes, "ab", (200, 400)):
             data = read_wrdata(os.path.join(argv[1], f"echo_{scope}.txt"), ["vod", "im"])
             time = data["time"] * 1e6
-            axis.plot(time, data["im"] * ohm * 1e3, color="0.6", label=f"motional current x {ohm} ohm")
+            # i(vim) flows out of the summing node, so its negative is the current into inp
+            axis.plot(time, -data["im"] * ohm * 1e3, color="0.6", label=f"motional current into inp x {ohm} ohm")
             axis.plot(time, data["vod"] * 1e3, color="C0", label="v(outp, outn)")
             axis.set_ylabel("mV")
             axis.set_title(f"range {scope.upper()} ({ohm} ohm), schematic, tt", fontsize=9)
