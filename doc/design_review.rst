@@ -71,8 +71,8 @@ the schematic, in the run ``signoff run signoff/sahel_echo.toml`` unless another
    * - 10
      - The range switch pfet is off at 0.7 V and the nfet's resistance modulates with the common mode.
      - moderate
-     - nfet 7200 um with its well on vss, 7.9 ohm at ss_cold and 0.76 V on the 2400 um first cut, so
-       about 2.6 ohm now (doc/notes/rx_range-switch-body.md).
+     - nfet 7200 um with its well on vss, 7.9 ohm at ss_cold and 0.76 V on the 2400 um first cut, and
+       about a third of that expected on 7200 um, not measured (doc/notes/rx_range-switch-body.md).
      - thd_a at ss_cold; the R_on sweep from 0.65 to 0.85 V at ss_cold is recorded for the 2400 um switch
        and was not run again on 7200 um.
    * - 11
@@ -91,7 +91,7 @@ the schematic, in the run ``signoff run signoff/sahel_echo.toml`` unless another
        ff_cold. thd_a and startup at ss_cold.
    * - 13
      - The common-mode margin read with a voltage probe alone misses the loading at cmfb, where the rx_fc
-       gates are several picofarads against the rx_cmfb diode.
+       cmfb gates (1220 um2 of gate) load the rx_cmfb diode.
      - moderate
      - Middlebrook double injection at cmfb, T = (Tv Ti - 1)/(Tv + Ti + 2); the series probe stays at the
        pair gates for the differential loop.
