@@ -5,7 +5,7 @@
 xrsp outp mid vss sky130_fd_pr__res_high_po w=0.69 l=62
 xrsn outn mid vss sky130_fd_pr__res_high_po w=0.69 l=62
 
-* lag-lead on the sense midpoint, about 1/6 above 1 MHz
+* pole-zero lag on the sense midpoint, about 1/6 above 1 MHz
 * the cm loop has no feedback factor, so it would cross over at twice the dm loop, where the output
 * pole and the mirror poles sit; the lag brings it down to about the dm crossover
 xrlag mid lag vss sky130_fd_pr__res_high_po w=1 l=8

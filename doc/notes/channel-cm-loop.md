@@ -11,7 +11,7 @@ crossover. The loop reading takes the last downward crossing and prints the low-
 the margin so that the state of the inner loop is visible.
 
 With the Miller capacitors cut for the differential loop, the common-mode loop crossed over near twice
-the differential loop, because it has no feedback factor, and its margin fell to 21 degrees. A lag-lead
+the differential loop, because it has no feedback factor, and its margin fell to 21 degrees. A pole-zero lag
 network on the sense midpoint (3.0 kohm and 53 pF) cuts the high-frequency common-mode gain to about a
 sixth while keeping the full gain at DC for the common-mode error. Margins are now at least 54 degrees
 at every corner (loop bench, schematic).

@@ -7,7 +7,7 @@ tried and recorded (thd bench, all four corners, schematic).
 |---|---|---|---|---|
 | starting point, Miller 2.3 pF | -45.6 | -35.9 | -41.0 | -45.9 |
 | floating pfet 600 to 3600 um, so the output nfet follows op | -47.5 | -43.4 | -47.3 | -53.4 |
-| stronger common-mode loop at 3 MHz (lag-lead with less attenuation) | -47.2 | -41.8 | -46.5 | -53.1 |
+| stronger common-mode loop at 3 MHz (lag network with less attenuation) | -47.2 | -41.8 | -46.5 | -53.1 |
 | range switch nfet 2400 to 7200 um | -47.5 | -44.3 | -47.9 | -53.3 |
 | input pair 2.4 to 4.8 mm per side | -47.3 | -45.0 | -48.0 | -53.2 |
 

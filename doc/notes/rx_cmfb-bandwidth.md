@@ -36,6 +36,6 @@ The -3 dB point then read 21 MHz instead of 35 MHz.
 
 ## Later change
 
-In the closed channel the sense caps were removed and a lag-lead network (3.0 kohm and 53 pF from the
+In the closed channel the sense caps were removed and a pole-zero lag network (3.0 kohm and 53 pF from the
 midpoint to vss) was put on the midpoint instead, because the common-mode loop has no feedback factor and
 crossed over near twice the differential loop. See the note on the common-mode loop.
