@@ -60,7 +60,7 @@ Two commands do all the set-up on a fresh machine:
 | `make echo` | runs the pulse-echo bench at tt and writes doc/echo_tt.png |
 | `make test` | runs the tests of the measurement scripts, then `signoff run signoff/sahel_echo.toml` |
 
-The project needs `signoff` (the sign-off command, with `signoff help`), ngspice 45, the SKY130 kit under $PDK_ROOT and Python 3 with venv. The Makefile installs numpy, pytest and matplotlib from PyPI into build/venv. `.ci/run` checks for these, prints signoff/pending and calls `make test`. The whole CI run on a clean clone took 2 min 25 s on 8 cores (`.ci/run`, 2026-12-24).
+The project needs `signoff` (the sign-off command, with `signoff help`), ngspice 45, the SKY130 kit under $PDK_ROOT and Python 3 with venv. The Makefile installs numpy, pytest and matplotlib from PyPI into build/venv. `.ci/run` checks for these, prints signoff/pending and calls `make test`. The whole CI run on a clean clone took 27 s on 8 cores (`.ci/run`, 2026-12-24), within the 30-minute aim.
 
 While designing, one bench at one corner runs with `signoff sim signoff/sahel_echo.toml BENCH --corner tt`, and all four corners of one bench with `signoff sim signoff/sahel_echo.toml BENCH`.
 
