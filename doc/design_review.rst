@@ -50,7 +50,7 @@ the schematic, in the run ``signoff run signoff/sahel_echo.toml`` unless another
    * - 6
      - Range B bandwidth at ss_hot relied on loop peaking with Cr_B 80 pF.
      - serious
-     - GBP near 96 MHz at ss_hot and Cr_B 70 pF.
+     - GBP of 89 to 97 MHz at ss_hot and Cr_B 70 pF.
      - ac bench at ss_hot and ss_cold: bw_b 6.16 and 6.48 MHz.
    * - 7
      - Removing one of five Rf_B segments moves echo only 1.2 dB, so that fault could slip.
