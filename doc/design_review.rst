@@ -22,7 +22,7 @@ the schematic, in the run ``signoff run signoff/sahel_echo.toml`` unless another
      - serious
      - Miller capacitors with nulling resistors. The channel needed more than the plan: 2.3 pF with 2 kohm,
        GBP near 105 MHz, Cr_A 110 pF and Cr_B 70 pF (doc/notes/channel-loop-margin.md).
-     - loop bench, pm_dm_a and pm_dm_b at all four corners: 54.4 and 55.9 degrees worst.
+     - loop bench, pm_dm_a and pm_dm_b at all four corners: 54.3 and 55.9 degrees worst.
    * - 2
      - A series probe at the outputs reads 53 degrees where the gate break reads 44, so finding 1 would
        pass unseen.

@@ -32,12 +32,12 @@ Every figure below comes from the schematic (transistor netlists with junction a
 | bw_b_stretch | ≥ 5 MHz | 7.89 MHz | 6.16 MHz (ss_hot) | yes (stretch) | ac |
 | noise_b, range B input noise at 3 MHz | ≤ 150 pA/√Hz | 92.4 pA/√Hz | 108.5 pA/√Hz (ss_hot) | yes | noise |
 | noise_b_stretch | ≤ 100 pA/√Hz | 92.4 pA/√Hz | 108.5 pA/√Hz (ss_hot) | no (stretch, pending) | noise |
-| pm_dm_a, differential margin, range A | ≥ 50° | 57.3° | 54.4° (ss_cold) | yes | loop |
+| pm_dm_a, differential margin, range A | ≥ 50° | 57.3° | 54.3° (ss_cold) | yes | loop |
 | pm_dm_b, differential margin, range B | ≥ 50° | 60.1° | 55.9° (ff_cold) | yes | loop |
 | pm_cm_a, common-mode margin, range A | ≥ 50° | 58.6° | 54.2° (ss_cold) | yes | loop |
 | pm_cm_b, common-mode margin, range B | ≥ 50° | 59.8° | 55.4° (ff_cold) | yes | loop |
 | thd_a, range A THD, 3 MHz, 1.0 Vpp | ≤ −45 dBc | −47.0 dBc | −46.7 dBc (ss_cold) | yes | thd |
-| mc_vocm, output common-mode error, 30 samples | ±50 mV | | −28.8 to +16.2 mV (ss_cold) | yes | mismatch |
+| mc_vocm, output common-mode error, 30 samples | ±50 mV | | −28.9 to +16.2 mV (ss_cold) | yes | mismatch |
 | mc_vod, output offset, 30 samples | ±10 mV | | −0.83 to +1.45 mV (ss_cold) | yes | mismatch |
 | power, supply power at tt | ≤ 28 mW | 16.2 mW | (tt only) | yes | power |
 | echo_tt, pulse-echo error at tt | ±1.5 dB | +0.25 dB (A), +0.21 dB (B) | | yes | echo |
@@ -105,4 +105,4 @@ Settling is counted when both outputs stay within 10 mV of their final values, a
 
 ## Open items
 
-signoff/pending lists the rows and parts not yet met or built: the real-number SystemVerilog model and its row, the drawn rx_fc and rx_out with their analog configurations, the three planted faults, the datasheet and the range B noise stretch row. Every row is judged on the schematic. ngspice reaches the operating point only through its transient fallback on most benches and corners, which signoff notes (doc/notes/channel-operating-point.md). Design failures and their fixes are kept in doc/notes/.
+signoff/pending lists the rows and parts not yet met or built: the real-number SystemVerilog model and its row, the drawn rx_fc and rx_out with their analog configurations, the three planted faults, the datasheet and the range B noise stretch row. Every row is judged on the schematic. ngspice reaches the operating point only through its transient fallback in the loop, thd and echo benches at the slow corners and in most mismatch samples, which signoff notes (doc/notes/channel-operating-point.md). Design failures and their fixes are kept in doc/notes/.
