@@ -15,14 +15,15 @@ xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=23.2 as=23.2
 xrbp pref vbp vss sky130_fd_pr__res_high_po w=1 l=100
 xcbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* nmos cascode gate: replica cascode over 25 k, 0.25 V of sink headroom
+* nmos cascode gate: an l=0.5 diode at 2 uA/um over 25 k, 0.25 V above its source
+* each block's cascode density then sets its own sink headroom (0.36 V in rx_fc at ss_cold)
 * the resistor tracks the sinks poorly across res corners, so the drop is kept at 0.25 V to leave margin
 xmpcn vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=40.6 ps=40.6
 xmcn vbnc vbnc ncs vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=5.6 ps=5.6
 xrcn ncs vss vss sky130_fd_pr__res_high_po w=1 l=76
 xcbnc vbnc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* pmos cascode gate: same idea from vdd
+* pmos cascode gate: an l=0.15 diode at 1 uA/um under 25 k from vdd
 xmncp vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=10.6 ps=10.6
 xmcp vbpc vbpc pcs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=10.6 ps=10.6
 xrcp vdd pcs vss sky130_fd_pr__res_high_po w=1 l=76

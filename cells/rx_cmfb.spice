@@ -31,7 +31,7 @@ xmp2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.3 nf=1 ad=4.4 as=4.4
 xmp3 cmfb mirror vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.3 nf=1 ad=20.9 as=20.9 pd=72.6 ps=72.6
 
 * floor current, one p_unit
-* holds about 24 uA in each sink when the pairs steer fully off, so cmfb never collapses
+* holds a few percent of the balance current in each sink when the pairs steer fully off, so cmfb never collapses
 xmfloor cmfb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=40.6 ps=40.6
 
 * output diode, 21 n_units
