@@ -11,7 +11,7 @@ rrange rsrc range 1k
 iin 0 inp dc 0 ac 1
 xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
 
-* the operating point needs a start near the working point, since the outputs at vdd are a second solution
+* a start near the working point, because gmin and source stepping fail on this loop
 .nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)={vdd-0.65} v(xdut.on)={vdd-0.65}
 
 .control

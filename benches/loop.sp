@@ -26,7 +26,7 @@ xioref vdd 0 ibiasref vcmref inpref innref outpref outnref 0 bench_io
 xref vdd 0 ibiasref vcmref inpref innref outpref outnref range rx_channel
 iinref 0 inpref dc 0 ac {iclosed}
 
-* the operating point needs a start near the working point, since the outputs at vdd are a second solution
+* a start near the working point, because gmin and source stepping fail on this loop
 .nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)={vdd-0.65} v(xdut.on)={vdd-0.65}
 .nodeset v(outpref)=0.7 v(outnref)=0.7 v(inpref)=0.7 v(innref)=0.7 v(xref.op)={vdd-0.65} v(xref.on)={vdd-0.65}
 

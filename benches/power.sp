@@ -9,7 +9,7 @@ vrange rsrc 0 0
 rrange rsrc range 1k
 xdut 0 ibias vcm inp inn outp outn range inp inn cmfb cmfb vddbias vddfc vddout vddcmfb vddrange rx_channel_probed
 
-* the operating point needs a start near the working point, since the outputs at vdd are a second solution
+* a start near the working point, because gmin and source stepping fail on this loop
 .nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)={vdd-0.65} v(xdut.on)={vdd-0.65}
 vbias vdd vddbias 0
 vfc vdd vddfc 0
