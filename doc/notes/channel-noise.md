@@ -9,3 +9,6 @@ mirror ratio is kept, and the NMOS cascodes were made short and wide to lift the
 0.45 V for the extra drop. Noise is now 92 pA/rtHz at tt and 108 pA/rtHz at ss_hot (noise bench,
 schematic). The stretch row (100 pA/rtHz) is met at tt and missed at ss_hot. The rx_out control sinks are
 the next contributor.
+
+The budget of 75 pA/rtHz (3.5 nV/rtHz differential) assumed that the pair dominates. It is missed at tt
+(92.4 pA/rtHz) because the current sources, not the pair, set the noise.

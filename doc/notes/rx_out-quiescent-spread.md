@@ -29,3 +29,5 @@ sinking at ss_cold, and range A THD there was -35.9 dBc. The floating pfet was w
 3600 um, so that the output nfet follows op, and the quiescent spread was accepted in exchange. The
 channel idle current is now 8.99 mA at tt, 6.13 mA at ss_cold, 7.82 mA at ss_hot and 18.4 mA at
 ff_cold (startup bench, preset case, schematic).
+rx_out draws 7.10 mA at tt against the 5.4 mA of the budget (power bench), because the wider floating
+pfet raises the quiescent current. The channel stays at 16.2 mW against the 28 mW limit.
