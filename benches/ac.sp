@@ -3,7 +3,7 @@ ac: closed-loop transimpedance of one channel in both ranges
 .include $ROOT/benches/fixture.spice
 .include $ROOT/cells/rx_channel.spice
 
-.param rng=0 cp=915p
+.param rng=0
 vdd vdd 0 {vdd}
 xio vdd 0 ibias vcm inp inn outp outn 0 bench_io
 vrange rsrc 0 {rng*vdd}

@@ -22,7 +22,8 @@ set wr_vecnames
 tran 1n 4u 0 1n
 let vod = v(outp) - v(outn)
 meas tran swing pp vod from=2u to=4u
-let scaled = 0.71*1.0/swing
+meas tran drive pp v(drive) from=2u to=4u
+let scaled = 0.5*drive*1.0/swing
 echo "thd_drive_v = $&scaled"
 alterparam amplitude=$&scaled
 reset
