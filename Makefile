@@ -1,12 +1,15 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 BIN := $(CURDIR)/$(VENV)/bin
 RUN := PATH=$(BIN):$$PATH MPLCONFIGDIR=$(CURDIR)/build/mpl
 ECHO_RUN := build/signoff/sahel_echo.sim.echo/spec/echo/tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/rx_*.py))
 
-.PHONY: test pytest signoff echo clean
+.PHONY: test pytest layout signoff echo clean
 
-test: pytest signoff
+test: pytest layout signoff
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -16,8 +19,14 @@ $(VENV)/ready: requirements.txt
 pytest: $(VENV)/ready
 	$(RUN) python -m pytest -q tests
 
-signoff: $(VENV)/ready
-	$(RUN) signoff run signoff/sahel_echo.toml
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py $(filter-out layout/rx_%.py,$(wildcard layout/*.py))
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/$*.py $@
+
+signoff: $(VENV)/ready layout
+	set -e; for config in $(CONFIGS); do $(RUN) signoff run $$config; done
 
 echo: $(VENV)/ready
 	$(RUN) signoff sim signoff/sahel_echo.toml echo --corner tt
