@@ -29,6 +29,10 @@ xmcp vbpc vbpc pcs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd
 xrcp vdd pcs vss sky130_fd_pr__res_high_po w=1 l=76
 xcbpc vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
+* mim bottom plates on vbp and vbpc, met3 over field; the other two sit on vss
+cbottom_bp vbp vss 16f
+cbottom_bpc vbpc vss 8f
+
 cwbp vbp vss 50f
 cwbpc vbpc vss 50f
 cwbnc vbnc vss 50f

@@ -1,15 +1,17 @@
 * rx_cmfb: continuous-time common-mode feedback amplifier
 .subckt rx_cmfb vdd vss outp outn vcm cmfb vbn vbp
 
-* common-mode sense, 30 k per side
-xrsp outp mid vss sky130_fd_pr__res_high_po w=0.69 l=62
-xrsn outn mid vss sky130_fd_pr__res_high_po w=0.69 l=62
+* common-mode sense, 41 k per side
+* with 30 k the loop was strong enough at 3 MHz to drive op and on with the input common mode, and
+* range A THD at the slow corner with low passives was -41 dBc
+xrsp outp mid vss sky130_fd_pr__res_high_po w=0.69 l=86
+xrsn outn mid vss sky130_fd_pr__res_high_po w=0.69 l=86
 
-* pole-zero lag on the sense midpoint, about 1/6 above 1 MHz
+* pole-zero lag on the sense midpoint, about 1/8 above 0.8 MHz
 * the cm loop has no feedback factor, so it would cross over at twice the dm loop, where the output
 * pole and the mirror poles sit; the lag brings it down to about the dm crossover
 xrlag mid lag vss sky130_fd_pr__res_high_po w=1 l=8
-xclag lag vss sky130_fd_pr__cap_mim_m3_1 w=163 l=163
+xclag lag vss sky130_fd_pr__cap_mim_m3_1 w=185 l=185
 
 * offset pairs
 * two pairs at 1 to 9 widths, offset in opposite directions, set the gain to about 2 mS per side.
@@ -41,6 +43,7 @@ xrdd dd vss vss sky130_fd_pr__res_high_po w=10 l=25.5
 cwdd dd vss 10f
 
 * wire estimates
+* the lag capacitor's bottom plate is on vss, so it needs no estimate
 cwmid mid vss 20f
 cwmirror mirror vss 20f
 cwcmfb cmfb vss 30f

@@ -34,9 +34,10 @@ xrxp4 xp3 midp vss sky130_fd_pr__res_high_po w=20 l=4.854
 xcxp outn midp sky130_fd_pr__cap_mim_m3_1 w=141.4 l=141.4
 
 * range a switch, inp side
-* the summing node near 0.7 V leaves the pfet almost off, so the nfet is sized alone for 10 ohm at ss_cold
+* the summing node near 0.7 V leaves the pfet almost off, so the nfet is sized alone, for 5 ohm at ss_cold
+* 10 ohm was enough for the margin but not for range A THD with low passives, where the summing node swings most
 * p-well on vss, because a source-tied well needs a deep n-well and its drain junction would forward bias in range b
-xmsp midp enable_a inp vss sky130_fd_pr__nfet_01v8 w=7200 l=0.15 nf=144 ad=2088 as=2088 pd=7284 ps=7284
+xmsp midp enable_a inp vss sky130_fd_pr__nfet_01v8 w=14400 l=0.15 nf=288 ad=4176 as=4176 pd=14568 ps=14568
 xmspp midp enable_a_n inp vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=4 ad=58 as=58 pd=202.3 ps=202.3
 
 * range a branch, outp to inn
@@ -47,7 +48,7 @@ xrxn4 xn3 midn vss sky130_fd_pr__res_high_po w=20 l=4.854
 xcxn outp midn sky130_fd_pr__cap_mim_m3_1 w=141.4 l=141.4
 
 * range a switch, inn side
-xmsn midn enable_a inn vss sky130_fd_pr__nfet_01v8 w=7200 l=0.15 nf=144 ad=2088 as=2088 pd=7284 ps=7284
+xmsn midn enable_a inn vss sky130_fd_pr__nfet_01v8 w=14400 l=0.15 nf=288 ad=4176 as=4176 pd=14568 ps=14568
 xmsnp midn enable_a_n inn vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=4 ad=58 as=58 pd=202.3 ps=202.3
 
 * wire estimates
@@ -71,4 +72,10 @@ cwxp3 xp3 vss 10f
 cwxn1 xn1 vss 10f
 cwxn2 xn2 vss 10f
 cwxn3 xn3 vss 10f
+
+* mim bottom plates, met3 over field at 12.4 aF/um2 and 41 aF/um, which the kit's model leaves out
+cbottom_bp inp vss 460f
+cbottom_bn inn vss 460f
+cbottom_xp midp vss 270f
+cbottom_xn midn vss 270f
 .ends rx_range
