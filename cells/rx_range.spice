@@ -25,7 +25,7 @@ xrbn4 bn3 inn vss sky130_fd_pr__res_high_po w=20 l=4.86
 xcbn outp inn sky130_fd_pr__cap_mim_m3_1 w=186.4 l=186.4
 
 * range a branch, outn to inp
-* r_x is 400 ohm less the 0.28 ohm switch at tt, so the parallel pair is 200 ohm
+* r_x is trimmed a little under 400 ohm for the switch in series (0.18 ohm at tt, range_ron bench), so the parallel pair is 200 ohm
 xrxp1 outn xp1 vss sky130_fd_pr__res_high_po w=20 l=4.854
 xrxp2 xp1 xp2 vss sky130_fd_pr__res_high_po w=20 l=4.854
 xrxp3 xp2 xp3 vss sky130_fd_pr__res_high_po w=20 l=4.854
@@ -34,7 +34,7 @@ xrxp4 xp3 midp vss sky130_fd_pr__res_high_po w=20 l=4.854
 xcxp outn midp sky130_fd_pr__cap_mim_m3_1 w=141.4 l=141.4
 
 * range a switch, inp side
-* the summing node near 0.7 V leaves the pfet almost off, so the nfet is sized alone, for 5 ohm at ss_cold
+* the summing node near 0.7 V leaves the pfet almost off, so the nfet is sized alone: 1.3 ohm at ss_cold and 0.76 V (range_ron bench)
 * 10 ohm was enough for the margin but not for range A THD with low passives, where the summing node swings most
 * p-well on vss, because a source-tied well needs a deep n-well and its drain junction would forward bias in range b
 xmsp midp enable_a inp vss sky130_fd_pr__nfet_01v8 w=14400 l=0.15 nf=288 ad=4176 as=4176 pd=14568 ps=14568

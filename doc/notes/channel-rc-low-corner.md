@@ -14,7 +14,7 @@ The lever is the Miller branch. A larger nulling resistor moves its zero down to
 | 2.3 pF, 4.0 k | 46.2° | 52.3° | 53.4° | |
 | 3.2 pF, 2.0 k | 45.7° | 48.9° | 62.8° | |
 | 4.2 pF, 3.0 k | 56.1° | 57.1° | 70.1° | 6.5, 4.97 MHz |
-| 3.9 pF, 3.0 k (kept) | 54.6° | 56.2° | see the README | 6.6, 5.09 MHz |
+| 3.9 pF, 3.0 k (kept) | 54.6° | 56.2° | 67.8° | 6.6, 5.09 MHz |
 
 The GBP falls from about 110 to 70 MHz at tt, which bandwidth can afford (5 and 4 MHz are the limits).
 
@@ -31,8 +31,8 @@ The harmonic that fails is the second. At 3 MHz the input common mode swings by 
 | range switch nfet doubled | −41.9 dBc | yes |
 | output devices 1.5 times wider | −43.1 dBc | no, 22 mW at tt |
 | cmfb sense 41 k per side with a 68 pF lag | −45.4 dBc, pm_cm_a 54.6° | yes |
-| the last two rows together | −46.0 dBc, startup 9.7 µs at ss_cold | yes |
+| range switch doubled and cmfb sense 41 k with a 68 pF lag together | −46.0 dBc, startup 9.7 µs at ss_cold | yes |
 
 A weaker common-mode loop above 1 MHz lowers the swing on op and on, so the sense resistors were raised from 30 to 41 k per side, and the lag capacitor from 53 to 68 pF keeps the common-mode margin. Sense resistors of 57 k reached −49.8 dBc but left 31.8° of common-mode margin, and a 57 pF lag capacitor with 41 k left 49.6°. The slower common-mode loop also lengthens start-up (8.4 µs at ss_cold against 4.8), which sets how far this can go.
 
-With Miller 3.9 pF and 3.0 k, 41 k sense resistors, a 68 pF lag capacitor and a 14.4 mm range switch, range A THD is −46.0 dBc at rc_low and every other row holds at the five corners on the schematic.
+With Miller 3.9 pF and 3.0 k, 41 k sense resistors, a 68 pF lag capacitor and a 14.4 mm range switch, range A THD is −46.0 dBc at rc_low and every other row holds at the five corners on the schematic. The kept design's margins at rc_low are 54.6° (pm_dm_a), 56.2° (pm_dm_b), 54.2° (pm_cm_a) and 62.7° (pm_cm_b); its ss_cold figure of 67.8° was read later with `signoff sim signoff/sahel_echo.toml loop --corner ss_cold --schematic`, after the drawn blocks lost their wire estimates.
