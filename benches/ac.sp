@@ -12,9 +12,11 @@ iin 0 inp dc 0 ac 1
 xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
 
 * a start near the working point, because gmin and source stepping fail on this loop
-.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)={vdd-0.65} v(xdut.on)={vdd-0.65}
+.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.xcore.op)={vdd-0.65} v(xdut.xcore.on)={vdd-0.65}
 
 .control
+set wr_singlescale
+set wr_vecnames
 foreach scope a b
   strcmp other $scope b
   if $other = 0
@@ -41,6 +43,24 @@ foreach scope a b
   echo "bw_{$scope}_mhz = $&bw_mhz"
   echo "gbp_{$scope}_mhz = $&gbp_mhz"
   echo "bw_formula_{$scope}_mhz = $&formula_mhz"
+
+  * operating point of the analysis against the state a transient settles to
+  op
+  let dc_outp = v(outp)
+  let dc_outn = v(outn)
+  let dc_op = v(xdut.xcore.op)
+  let dc_on = v(xdut.xcore.on)
+  set dcplot = $curplot
+  tran 10n 10u
+  let node_outp = v(outp)
+  let node_outn = v(outn)
+  let node_op = v(xdut.xcore.op)
+  let node_on = v(xdut.xcore.on)
+  let dc_outp = 0*time + {$dcplot}.dc_outp
+  let dc_outn = 0*time + {$dcplot}.dc_outn
+  let dc_op = 0*time + {$dcplot}.dc_op
+  let dc_on = 0*time + {$dcplot}.dc_on
+  wrdata settle_{$scope}.txt node_outp node_outn node_op node_on dc_outp dc_outn dc_op dc_on
 end
 .endc
 .end

@@ -1,17 +1,16 @@
 loop: differential and common-mode loop gain in both ranges
 .include $ROOT/benches/cmut.spice
 .include $ROOT/benches/fixture.spice
-.include $ROOT/benches/channel_probed.spice
 .include $ROOT/cells/rx_channel.spice
 
-.param rng=0 vdm=0 vcmv=0 icmi=0 iclosed=0
+.param rng=0 vdm=0 vcmv=0 icmi=0
 vdd vdd 0 {vdd}
 vrange rsrc 0 {rng*vdd}
 rrange rsrc range 1k
 
-* probed channel: series probes at the pair gates, where the source is the element and the load a gate
+* open channel: series probes at the pair gates, where the source is the element and the load a gate
 xio vdd 0 ibias vcm inp inn outp outn 0 bench_io
-xdut 0 ibias vcm inp inn outp outn range gp gn cmdrive cmgate vdd vdd vdd vdd vdd rx_channel_probed
+xdut 0 ibias vcm inp inn outp outn range gp gn cmdrive cmgate vdd vdd vdd vdd vdd rx_channel_open
 vpp gp inp dc 0 ac {vdm/2}
 vpn gn inn dc 0 ac {-vdm/2}
 
@@ -19,16 +18,9 @@ vpn gn inn dc 0 ac {-vdm/2}
 vcmv cmnode cmdrive dc 0 ac {vcmv}
 vcmam cmnode cmgate dc 0
 icmi 0 cmnode dc 0 ac {icmi}
-iinp 0 inp dc 0 ac {iclosed}
-
-* reference channel for the closed-loop check
-xioref vdd 0 ibiasref vcmref inpref innref outpref outnref 0 bench_io
-xref vdd 0 ibiasref vcmref inpref innref outpref outnref range rx_channel
-iinref 0 inpref dc 0 ac {iclosed}
 
 * a start near the working point, because gmin and source stepping fail on this loop
 .nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)={vdd-0.65} v(xdut.on)={vdd-0.65}
-.nodeset v(outpref)=0.7 v(outnref)=0.7 v(inpref)=0.7 v(innref)=0.7 v(xref.op)={vdd-0.65} v(xref.on)={vdd-0.65}
 
 .control
 set wr_singlescale
@@ -42,7 +34,6 @@ foreach scope a b
   alterparam vdm=1
   alterparam vcmv=0
   alterparam icmi=0
-  alterparam iclosed=0
   reset
   ac dec 20 1 1g
   let xp = v(gp)
@@ -71,13 +62,23 @@ foreach scope a b
   let iy = -i(vcmv)
   wrdata loop_cmi_{$scope}.txt ix iy
 
-  alterparam icmi=0
-  alterparam iclosed=1
-  reset
-  ac lin 3 1meg 5meg
-  let mismatch = abs(db(vm(outp,outn)) - db(vm(outpref,outnref)))
-  meas ac worst max mismatch
-  echo "zt_probe_mismatch_{$scope}_db = $&worst"
+  * operating point of the three analyses against the state a transient settles to
+  op
+  let dc_outp = v(outp)
+  let dc_outn = v(outn)
+  let dc_op = v(xdut.op)
+  let dc_on = v(xdut.on)
+  set dcplot = $curplot
+  tran 10n 10u
+  let node_outp = v(outp)
+  let node_outn = v(outn)
+  let node_op = v(xdut.op)
+  let node_on = v(xdut.on)
+  let dc_outp = 0*time + {$dcplot}.dc_outp
+  let dc_outn = 0*time + {$dcplot}.dc_outn
+  let dc_op = 0*time + {$dcplot}.dc_op
+  let dc_on = 0*time + {$dcplot}.dc_on
+  wrdata settle_{$scope}.txt node_outp node_outn node_op node_on dc_outp dc_outn dc_op dc_on
 end
 .endc
 .end

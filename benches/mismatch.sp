@@ -10,7 +10,7 @@ rrange rsrc range 1k
 xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
 
 * a start near the working point, because gmin and source stepping fail on this loop
-.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)={vdd-0.65} v(xdut.on)={vdd-0.65}
+.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.xcore.op)={vdd-0.65} v(xdut.xcore.on)={vdd-0.65}
 
 .control
 * a failed operating point would pass silently as a transient one, so the figures come from the end of a run

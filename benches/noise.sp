@@ -11,9 +11,11 @@ iin 0 inp dc 0 ac 1
 xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
 
 * a start near the working point, because gmin and source stepping fail on this loop
-.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)={vdd-0.65} v(xdut.on)={vdd-0.65}
+.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.xcore.op)={vdd-0.65} v(xdut.xcore.on)={vdd-0.65}
 
 .control
+set wr_singlescale
+set wr_vecnames
 * the sparse solver stays, because KLU breaks .noise
 * meas does not read noise plots, so the middle of three points at 3 MHz is taken
 noise v(outp,outn) iin lin 3 2.999meg 3.001meg
@@ -22,5 +24,23 @@ let in_pa = inoise_spectrum[1]*1e12
 let out_nv = onoise_spectrum[1]*1e9
 echo "in_b_pa = $&in_pa"
 echo "out_b_nv = $&out_nv"
+
+* operating point of the noise analysis against the state a transient settles to
+op
+let dc_outp = v(outp)
+let dc_outn = v(outn)
+let dc_op = v(xdut.xcore.op)
+let dc_on = v(xdut.xcore.on)
+set dcplot = $curplot
+tran 10n 10u
+let node_outp = v(outp)
+let node_outn = v(outn)
+let node_op = v(xdut.xcore.op)
+let node_on = v(xdut.xcore.on)
+let dc_outp = 0*time + {$dcplot}.dc_outp
+let dc_outn = 0*time + {$dcplot}.dc_outn
+let dc_op = 0*time + {$dcplot}.dc_op
+let dc_on = 0*time + {$dcplot}.dc_on
+wrdata settle_b.txt node_outp node_outn node_op node_on dc_outp dc_outn dc_op dc_on
 .endc
 .end

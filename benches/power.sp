@@ -1,13 +1,13 @@
 power: idle supply power of one channel, with each block's current
 .include $ROOT/benches/cmut.spice
 .include $ROOT/benches/fixture.spice
-.include $ROOT/benches/channel_probed.spice
+.include $ROOT/cells/rx_channel.spice
 
 vdd vdd 0 {vdd}
 xio vdd 0 ibias vcm inp inn outp outn 0 bench_io
 vrange rsrc 0 0
 rrange rsrc range 1k
-xdut 0 ibias vcm inp inn outp outn range inp inn cmfb cmfb vddbias vddfc vddout vddcmfb vddrange rx_channel_probed
+xdut 0 ibias vcm inp inn outp outn range inp inn cmfb cmfb vddbias vddfc vddout vddcmfb vddrange rx_channel_open
 
 * a start near the working point, because gmin and source stepping fail on this loop
 .nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)={vdd-0.65} v(xdut.on)={vdd-0.65}

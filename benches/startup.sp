@@ -29,15 +29,19 @@ let outp = v(outpb)
 let outn = v(outnb)
 wrdata startup_preset.txt outp outn
 
-* idle state after the preset start: supply current and the floating pair's drain-source voltage
-let float_p = v(xb.op) - v(xb.xout.gn_p)
-let float_n = v(xb.on) - v(xb.xout.gn_n)
+* idle state after the preset start: supply current and power, and the floating pair's drain-source voltage
+* the 50 uA reference is drawn from vddb through the bench source, so the total includes it
+let float_p = v(xb.xcore.op) - v(xb.xcore.xout.gn_p)
+let float_n = v(xb.xcore.on) - v(xb.xcore.xout.gn_n)
 meas tran vds_p avg float_p from=18u to=20u
 meas tran vds_n avg float_n from=18u to=20u
 meas tran idle avg i(vfull) from=18u to=20u
+meas tran supply avg v(vddb) from=18u to=20u
 let idle_ma = -1000*idle
+let idle_mw = idle_ma*supply
 let float_vds = min(vds_p, vds_n)
 echo "idle_ma = $&idle_ma"
+echo "idle_mw = $&idle_mw"
 echo "float_vds_v = $&float_vds"
 .endc
 .end

@@ -1,10 +1,15 @@
 * rx_channel: one receiver channel, wiring only
-.subckt rx_channel vdd vss ibias vcm inp inn outp outn range
-xbias vdd vss ibias vbp vbpc vbnc vbn rx_bias
-xfc vdd vss inp inn op on cmfb vbp vbpc vbnc vbn rx_fc
-xout vdd vss op on outp outn vbp vbpc vbnc vbn rx_out
-xcmfb vdd vss outp outn vcm cmfb vbn vbp rx_cmfb
-xrange vdd vss inp inn outp outn range rx_range
+
+* rx_channel_open holds the whole wiring with the loops open and one supply per block
+* gp and gn are the pair gates, apart from the summing nodes inp and inn
+* cmdrive is the rx_cmfb output, cmgate the rx_fc cmfb gates
+.subckt rx_channel_open vss ibias vcm inp inn outp outn range gp gn cmdrive cmgate
++ vddbias vddfc vddout vddcmfb vddrange
+xbias vddbias vss ibias vbp vbpc vbnc vbn rx_bias
+xfc vddfc vss gp gn op on cmgate vbp vbpc vbnc vbn rx_fc
+xout vddout vss op on outp outn vbp vbpc vbnc vbn rx_out
+xcmfb vddcmfb vss outp outn vcm cmdrive vbn vbp rx_cmfb
+xrange vddrange vss inp inn outp outn range rx_range
 
 * wire estimates between blocks
 cwinp inp vss 200f
@@ -13,5 +18,10 @@ cwoutp outp vss 200f
 cwoutn outn vss 200f
 cwop op vss 50f
 cwon on vss 50f
-cwcmfb cmfb vss 50f
+cwcmfb cmdrive vss 50f
+.ends rx_channel_open
+
+* loops closed, one supply
+.subckt rx_channel vdd vss ibias vcm inp inn outp outn range
+xcore vss ibias vcm inp inn outp outn range inp inn cmfb cmfb vdd vdd vdd vdd vdd rx_channel_open
 .ends rx_channel

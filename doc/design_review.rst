@@ -28,10 +28,10 @@ the schematic, in the run ``signoff run signoff/sahel_echo.toml`` unless another
        pass unseen.
      - serious
      - The loop bench opens the differential loop at the pair gates and the common-mode loop at cmfb, on
-       a copy of the channel wiring that is checked against rx_channel.
+       rx_channel_open, the one wiring of the channel, which rx_channel closes by joining the probe nets.
      - tests/test_measure.py, loop method on a linear two-stage macromodel with the element against an
-       ideal break, within 1 degree (0.14 degree seen); loop bench prints zt_probe_mismatch_a_db and _b_db
-       (below 0.001 dB).
+       ideal break, within 1 degree (0.14 degree seen); the loop bench instantiates
+       rx_channel_open itself, so there is no second wiring to compare.
    * - 3
      - The power deck held two channels, so 13 mW read 26 mW.
      - moderate
@@ -71,10 +71,10 @@ the schematic, in the run ``signoff run signoff/sahel_echo.toml`` unless another
    * - 10
      - The range switch pfet is off at 0.7 V and the nfet's resistance modulates with the common mode.
      - moderate
-     - nfet 7200 um with its well on vss, 7.9 ohm at ss_cold and 0.76 V on the 2400 um first cut, and
-       about a third of that expected on 7200 um, not measured (doc/notes/rx_range-switch-body.md).
-     - thd_a at ss_cold; the R_on sweep from 0.65 to 0.85 V at ss_cold is recorded for the 2400 um switch
-       and was not run again on 7200 um.
+     - nfet 14400 um with its well on vss: 1.32 ohm at ss_cold and 0.76 V, 2.64 ohm on the 7200 um
+       switch before it (doc/notes/rx_range-switch-body.md).
+     - range_ron bench, row range_ron (at most 10 ohm at ss_cold, 0.76 V), and its sweep from 0.65 to
+       0.85 V; thd_a at ss_cold and ss_cold_rc_low.
    * - 11
      - The common-mode loop can latch through the input pair with a high common mode.
      - serious

@@ -162,6 +162,29 @@ def settle_time(time, signals, targets, tolerances, start):
     return max(settled_at - start, 0.0)
 
 
+def settle_offset(time, signals, levels, window):
+    """Largest distance of any signal from its level over the last window of a run.
+
+    A level may be a number or a column as long as the run.
+    """
+    time = np.asarray(time, dtype=float)
+    if not signals or len(signals) != len(levels):
+        raise MeasureError("one level is needed for each signal")
+    if time.size < 2 or not np.all(np.diff(time) >= 0):
+        raise MeasureError("time is not increasing")
+    if time[-1] - time[0] < window:
+        raise MeasureError("the run is shorter than the window")
+    tail = time >= time[-1] - window
+    worst = 0.0
+    for signal, level in zip(signals, levels):
+        signal = np.asarray(signal, dtype=float)
+        level = np.broadcast_to(np.asarray(level, dtype=float), time.shape)
+        if signal.shape != time.shape:
+            raise MeasureError("a signal is not as long as the run")
+        worst = max(worst, float(np.max(np.abs(signal[tail] - level[tail]))))
+    return worst
+
+
 def spectrum_at(time, signal, frequency):
     """Fourier integral of a finite record at one frequency (trapezoids)."""
     time = np.asarray(time, dtype=float)

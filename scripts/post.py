@@ -1,6 +1,6 @@
 """Figures from the waveforms that the benches write into $SIGNOFF_DIR.
 
-usage: post.py loop|thd|echo|startup [folder]
+usage: post.py ac|noise|loop|thd|echo|startup [folder]
 """
 
 import math
@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import (MeasureError, loop_margin, middlebrook, peak_to_peak, read_wrdata,  # noqa: E402
-                     settle_time, spectrum_at, thd_dbc)
+                     settle_offset, settle_time, spectrum_at, thd_dbc)
 
 VCM = 0.7
 VOCM_WINDOW = 0.05
@@ -23,10 +23,29 @@ THD_TARGET_VPP = 1.0
 THD_PERIODS = 6
 ECHO_FREQUENCY = 3.5e6
 RANGE_OHM = {"a": 200.0, "b": 400.0}
+OP_NODES = ("outp", "outn", "op", "on")
+OP_WINDOW = 1e-6
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def op_settle(folder, scopes):
+    for scope in scopes:
+        columns = [f"{kind}_{node}" for kind in ("node", "dc") for node in OP_NODES]
+        data = read_wrdata(os.path.join(folder, f"settle_{scope}.txt"), columns)
+        offset = settle_offset(data["time"], [data[f"node_{node}"] for node in OP_NODES],
+                               [data[f"dc_{node}"] for node in OP_NODES], OP_WINDOW)
+        figure("op_settle_mv", offset * 1e3)
+
+
+def ac(folder):
+    op_settle(folder, "ab")
+
+
+def noise(folder):
+    op_settle(folder, "b")
 
 
 def loop(folder):
@@ -47,6 +66,7 @@ def loop(folder):
         figure(f"cm_{scope}_low_phase_deg", float(np.angle(gain[0], deg=True)))
         figure(f"pm_cm_{scope}_deg", margin)
         figure(f"fc_cm_{scope}_mhz", crossing / 1e6)
+    op_settle(folder, "ab")
 
 
 def thd(folder):
@@ -84,7 +104,7 @@ def startup(folder):
 
 
 def main(argv):
-    readers = {"loop": loop, "thd": thd, "echo": echo, "startup": startup}
+    readers = {"ac": ac, "noise": noise, "loop": loop, "thd": thd, "echo": echo, "startup": startup}
     if len(argv) not in (2, 3) or argv[1] not in readers:
         print(__doc__.strip(), file=sys.stderr)
         return 2

@@ -7,8 +7,8 @@ import sys
 import numpy as np
 import pytest
 
-from measure import (MeasureError, loop_margin, middlebrook, peak_to_peak, read_wrdata, settle_time,
-                     spectrum_at, thd_dbc)
+from measure import (MeasureError, loop_margin, middlebrook, peak_to_peak, read_wrdata, settle_offset,
+                     settle_time, spectrum_at, thd_dbc)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")
@@ -44,6 +44,17 @@ def write_wrdata(path, columns):
                 value = columns[name][row]
                 fields += [value.real, value.imag] if np.iscomplexobj(columns[name]) else [value]
             handle.write(" " + "  ".join(f"{field:.10e}" for field in fields) + "\n")
+
+
+def write_settle(path, offsets, levels=(0.7, 0.7, 0.86, 0.86)):
+    # a transient that settles from 5 mV away onto each level plus its offset
+    time = np.linspace(0, 10e-6, 2001)
+    columns = {"time": time}
+    for node, offset, level in zip(("outp", "outn", "op", "on"), offsets, levels):
+        columns[f"node_{node}"] = level + offset + 5e-3 * np.exp(-time / 0.5e-6)
+    for node, level in zip(("outp", "outn", "op", "on"), levels):
+        columns[f"dc_{node}"] = np.full_like(time, level)
+    write_wrdata(path, columns)
 
 
 def run_post(kind, folder):
@@ -118,9 +129,12 @@ def test_loop_method_on_macromodel(tmp_path):
     assert ngspice, "ngspice is not on PATH"
     subprocess.run([ngspice, "-b", os.path.join(CASES, "loop_macromodel.sp")], cwd=tmp_path,
                    check=True, capture_output=True, text=True)
+    write_settle(tmp_path / "settle_a.txt", (0, 0, 0, 0))
+    write_settle(tmp_path / "settle_b.txt", (0, 0, 0, 0))
     result = run_post("loop", tmp_path)
     assert result.returncode == 0, result.stderr
     probed = figures(result.stdout)
+    assert probed["op_settle_mv"] == pytest.approx([0, 0], abs=1e-6)
     for scope in "ab":
         ideal = read_wrdata(tmp_path / f"ideal_dm_{scope}.txt", ["xp", "xn", "yp", "yn"])
         gain = -(ideal["yp"] - ideal["yn"]) / (ideal["xp"] - ideal["xn"])
@@ -205,6 +219,37 @@ def test_latched_output_fails():
         settle_time(time, [np.full_like(time, 1.8)], [0.7], [0.025], 0.0)
 
 
+# distance of the operating point from the settled state
+
+def test_settle_offset_known_answer_and_worst_in_both_orders():
+    time = np.linspace(0, 10e-6, 2001)
+    low = 0.7 - 0.4e-3 + 5e-3 * np.exp(-time / 0.5e-6)
+    high = 0.86 + 0.9e-3 - 5e-3 * np.exp(-time / 1e-6)
+    first = settle_offset(time, [low, high], [0.7, 0.86], 1e-6)
+    second = settle_offset(time, [high, low], [0.86, 0.7], 1e-6)
+    assert first == pytest.approx(0.9e-3, rel=1e-3)
+    assert second == pytest.approx(0.9e-3, rel=1e-3)
+    assert settle_offset(time, [low], [0.7], 1e-6) == pytest.approx(0.4e-3, rel=1e-3)
+
+
+def test_settle_offset_of_a_run_still_moving():
+    # 1 mV/us of drift: the worst of the last microsecond is the end of the run
+    time = np.linspace(0, 10e-6, 2001)
+    drifting = 0.7 + 1e3 * time
+    assert settle_offset(time, [drifting], [0.7], 1e-6) == pytest.approx(10e-3, rel=1e-3)
+
+
+def test_settle_offset_window_and_lengths_fail():
+    time = np.linspace(0, 10e-6, 2001)
+    flat = np.full_like(time, 0.7)
+    with pytest.raises(MeasureError):
+        settle_offset(time, [flat], [0.7], 20e-6)
+    with pytest.raises(MeasureError):
+        settle_offset(time, [flat, flat], [0.7], 1e-6)
+    with pytest.raises(MeasureError):
+        settle_offset(time, [flat[:-1]], [0.7], 1e-6)
+
+
 # inputs
 
 def test_missing_file_fails(tmp_path):
@@ -251,6 +296,29 @@ def test_post_echo_gives_one_figure_per_range(tmp_path):
     values = figures(result.stdout)["zt_err_db"]
     assert values[0] == pytest.approx(0.0, abs=0.01)
     assert values[1] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_post_ac_gives_one_settle_figure_per_range(tmp_path):
+    write_settle(tmp_path / "settle_a.txt", (0.2e-3, -0.1e-3, 0, 0))
+    write_settle(tmp_path / "settle_b.txt", (0, 0, 0.3e-3, -0.7e-3))
+    result = run_post("ac", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["op_settle_mv"] == pytest.approx([0.2, 0.7], rel=1e-3)
+
+
+def test_post_noise_reads_range_b_alone(tmp_path):
+    write_settle(tmp_path / "settle_b.txt", (0, 1.5e-3, 0, 0))
+    result = run_post("noise", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["op_settle_mv"] == pytest.approx([1.5], rel=1e-3)
+
+
+def test_post_settle_missing_or_garbled_fails(tmp_path):
+    write_settle(tmp_path / "settle_a.txt", (0, 0, 0, 0))
+    assert run_post("ac", tmp_path).returncode == 1
+    shutil.copy(os.path.join(CASES, "settle_garbled.txt"), tmp_path / "settle_b.txt")
+    assert run_post("ac", tmp_path).returncode == 1
+    assert run_post("noise", tmp_path).returncode == 1
 
 
 def test_post_startup_and_a_missing_case(tmp_path):

@@ -1,21 +1,0 @@
-* rx_channel_probed: the wiring of rx_channel with the loops opened for probes
-* gp and gn are the pair gates, apart from the summing nodes inp and inn
-* cmdrive is the rx_cmfb output, cmgate the rx_fc cmfb gates
-* each block has its own supply pin so that its current can be read
-.subckt rx_channel_probed vss ibias vcm inp inn outp outn range gp gn cmdrive cmgate
-+ vddbias vddfc vddout vddcmfb vddrange
-xbias vddbias vss ibias vbp vbpc vbnc vbn rx_bias
-xfc vddfc vss gp gn op on cmgate vbp vbpc vbnc vbn rx_fc
-xout vddout vss op on outp outn vbp vbpc vbnc vbn rx_out
-xcmfb vddcmfb vss outp outn vcm cmdrive vbn vbp rx_cmfb
-xrange vddrange vss inp inn outp outn range rx_range
-
-* wire estimates, as in rx_channel
-cwinp inp vss 200f
-cwinn inn vss 200f
-cwoutp outp vss 200f
-cwoutn outn vss 200f
-cwop op vss 50f
-cwon on vss 50f
-cwcmfb cmdrive vss 50f
-.ends rx_channel_probed

@@ -79,8 +79,8 @@ While designing, one bench at one corner runs with `signoff sim signoff/sahel_ec
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written subcircuit per block, and rx_channel.spice, which only wires them |
-| benches/ | the ngspice decks, the element (cmut.spice), the bench surroundings (fixture.spice) and the channel with its loops opened for probes (channel_probed.spice) |
+| cells/ | one hand-written subcircuit per block, and rx_channel.spice, which wires them once as rx_channel_open (the loop bench's probe nets brought out) and closes those nets in rx_channel |
+| benches/ | the ngspice decks, the element (cmut.spice), the bench surroundings (fixture.spice) |
 | scripts/ | waveform readings (measure.py), the bench post-processing (post.py) and the echo plot |
 | tests/ | tests of the readings, with their inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits and the open items (pending) |
@@ -92,9 +92,10 @@ Every bench drives the channel from the Butterworth-van-Dyke element (C0 831.88 
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| ac | AC, current source at inp, both ranges | bw_a_mhz, bw_b_mhz, zt_a_lf_ohm, zt_b_lf_ohm, gbp, formula bandwidth |
-| noise | .noise of range B to v(outp, outn), referred to the source at inp | in_b_pa |
-| loop | AC, series probes at the pair gates, double injection at cmfb | pm_dm_a_deg, pm_dm_b_deg, pm_cm_a_deg, pm_cm_b_deg, gbp_mhz, closed-loop check against rx_channel |
+| ac | AC, current source at inp, both ranges | bw_a_mhz, bw_b_mhz, zt_a_lf_ohm, zt_b_lf_ohm, gbp, formula bandwidth, op_settle_mv |
+| noise | .noise of range B to v(outp, outn), referred to the source at inp | in_b_pa, op_settle_mv |
+| range_ron | DC sweep of the range A switch nfet alone, 0.65 to 0.85 V on its channel | ron_ohm at 0.76 V and the sweep |
+| loop | AC, series probes at the pair gates, double injection at cmfb | pm_dm_a_deg, pm_dm_b_deg, pm_cm_a_deg, pm_cm_b_deg, gbp_mhz, op_settle_mv |
 | thd | transient, 3 MHz in the motional branch, drive set in two passes for 1.0 Vpp | thd_a_dbc |
 | mismatch | transient, range B, 30 fixed-seed samples at ss_cold | vocm_err_mv, vod_mv |
 | power | transient, idle, one supply per block | power_mw and each block's current |
