@@ -3,6 +3,7 @@
 
 * miller branch values, shared by all four branches (3.9 pF, 3.0 kohm)
 * the zero sits near 14 MHz, below the output pole, so the slow corner with low passives keeps 54 degrees
+* the nulling resistor is a single strip at one of the kit's drawn widths (3.07 kohm)
 .param cc_w=44 cc_l=44 rz_w=5.73 rz_l=52.9
 
 * floating pfet gate bias
@@ -21,6 +22,7 @@ xnrep_out replica_n replica_n vss vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=2 a
 xcrep_n vbabn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * outp output devices
+* the pfet is wide and low in current density so that its gate bias stack fits 1.62 V at ss_cold
 xpout_p outp op vdd vdd sky130_fd_pr__pfet_01v8 w=8000 l=0.15 nf=292 ad=1159.91 as=1175.79 pd=8084.02 ps=8194.76
 xnout_p outp gn_p vss vss sky130_fd_pr__nfet_01v8 w=4000 l=0.15 nf=146 ad=579.953 as=587.897 pd=4042.01 ps=4097.38
 
@@ -44,7 +46,6 @@ xcmiller_p1 comp_p1 outp sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_l}
 xrzero_p2 gn_p comp_p2 vss sky130_fd_pr__res_high_po w={rz_w} l={rz_l}
 xcmiller_p2 comp_p2 outp sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_l}
 
-
 * outn output devices
 xpout_n outn on vdd vdd sky130_fd_pr__pfet_01v8 w=8000 l=0.15 nf=292 ad=1159.91 as=1175.79 pd=8084.02 ps=8194.76
 xnout_n outn gn_n vss vss sky130_fd_pr__nfet_01v8 w=4000 l=0.15 nf=146 ad=579.953 as=587.897 pd=4042.01 ps=4097.38
@@ -64,6 +65,5 @@ xrzero_n1 on comp_n1 vss sky130_fd_pr__res_high_po w={rz_w} l={rz_l}
 xcmiller_n1 comp_n1 outn sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_l}
 xrzero_n2 gn_n comp_n2 vss sky130_fd_pr__res_high_po w={rz_w} l={rz_l}
 xcmiller_n2 comp_n2 outn sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_l}
-
 
 .ends rx_out

@@ -507,7 +507,9 @@ def build(cv):
         column += 1
     for net, x, width in side:
         trunks += [(net, x, width), (SIDE_N.get(net, net), -x, width)]
-    middle = (band4.y + band5.y) / 2
+    # split vdd from vss above the top substrate tap stripe, because LVS joins an unstrapped tap through
+    # the substrate and cannot see it
+    middle = (band5.top_tap + TAP_H + band4.bottom_tap) / 2
     ends = {}
     for net, x, width in trunks:
         if net == "vdd":
