@@ -7,7 +7,7 @@ ECHO_RUN := build/signoff/sahel_echo.sim.echo/spec/echo/tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/rx_*.py))
 
-.PHONY: test pytest layout signoff echo clean
+.PHONY: test pytest layout layout-plots signoff echo clean
 
 test: pytest layout signoff
 
@@ -24,6 +24,10 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py $(filter-out layout/rx_%.py,$(wildcard layout/*.py))
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py $@
+
+layout-plots: $(LAYOUTS)
+	for gds in $(LAYOUTS); do cell=$$(basename $$gds .gds); \
+		$(PYTHON_EXE) scripts/plot_layout.py $$gds $$cell doc/$${cell}_layout.png 800 || exit 1; done
 
 signoff: $(VENV)/ready layout
 	set -e; for config in $(CONFIGS); do $(RUN) signoff run $$config; done
