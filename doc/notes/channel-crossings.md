@@ -1,0 +1,26 @@
+# Crossings of process, supply, temperature and passives
+
+The five corners pair slow transistors with a low supply and fast ones with a high supply. The crossings below take the other pairings, and the cases where the passives move against the transistors. Each was run on the schematic with `signoff sim signoff/sahel_echo.toml BENCH --schematic` and the corner options given, for the ac, noise, loop and thd benches, outside CI.
+
+| Case | Options |
+|---|---|
+| ss, 1.62 V, 85 °C, res and cap low | `--corner ss_cold_rc_low --at temp=85` |
+| ff, 1.62 V, 85 °C, res and cap low | `--corner ff_cold --at temp=85 --at vdd=1.62` |
+| ss, 1.98 V, 0 °C, res and cap high | `--corner ss_cold --at vdd=1.98` |
+| ss, 1.98 V, 85 °C, res and cap high | `--corner ss_hot --at vdd=1.98` |
+
+## Schematic
+
+| Row (limit) | ss 1.62 V 85 °C low | ff 1.62 V 85 °C low | ss 1.98 V 0 °C high | ss 1.98 V 85 °C high |
+|---|---|---|---|---|
+| bw_a (≥ 5 MHz) | 11.1 MHz | 9.76 MHz | 6.69 MHz | 6.36 MHz |
+| bw_b (≥ 4 MHz) | 8.19 MHz | 7.38 MHz | 5.27 MHz | 5.00 MHz |
+| noise_b (≤ 150 pA/√Hz) | 106.1 | 115.5 | 80.4 | 101.9 |
+| pm_dm_a (≥ 50°) | 57.0° | 61.7° | 67.6° | 78.7° |
+| pm_dm_b (≥ 50°) | 56.6° | 57.4° | 88.9° | 86.9° |
+| pm_cm_a (≥ 50°) | 57.5° | 66.8° | 69.7° | 70.3° |
+| pm_cm_b (≥ 50°) | 64.8° | 70.6° | 74.2° | 74.5° |
+| thd_a (≤ −45 dBc) | −46.6 dBc | −48.3 dBc | −52.2 dBc | −53.7 dBc |
+| op_settle, largest (≤ 1 mV) | 0.053 mV | 0.011 mV | 0.0002 mV | 0.065 mV |
+
+Every binding row holds at the four crossings. The tightest are the differential margins and THD with low passives, as at ss_cold_rc_low itself, and range B bandwidth with high passives at 85 °C, where Rf·C rises. Two stretch rows miss: noise_b_stretch (100 pA/√Hz) at three of the four crossings, worst 115.5 pA/√Hz at ff, 1.62 V, 85 °C, and bw_b_stretch (5 MHz) at ss, 1.98 V, 85 °C with 4.996 MHz.
