@@ -12,3 +12,5 @@ The pfet cascode is now l = 0.5 um at twice the unit width, so the units keep 0.
 reaches a gm/gds of about 100. The nfet cascode was narrowed to a quarter of the unit width, so the n_units sit at
 0.14 V and their current drops to match. The source and sink now agree within 2.1 % at every corner
 (3.8 uA at most), and rx_out alone presents 1.1 to 3.4 Mohm at op.
+
+The figures above were taken in the channel, where the common-mode loop sets op and on. The block's own bench (benches/rx_out_iq.sp, op and on tied and driven to the voltage at which no current flows into the held outputs, schematic) finds the two branches further apart: the source units sit in triode with 72 mV across them at tt, 142 mV at ss_hot and 22 mV at ff_cold, and the sink exceeds the source by 30 µA per side at tt and by 109 µA at ff_cold (188 against 79 µA). In the channel the rx_fc cmfb sinks take up the difference. The two readings were not reconciled, and the bias of the source units against vbp and vbpc stays open.
