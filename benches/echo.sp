@@ -19,6 +19,7 @@ xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
 .control
 set wr_singlescale
 set wr_vecnames
+save outp outn vim#branch
 foreach scope a b
   strcmp other $scope b
   if $other = 0

@@ -13,6 +13,7 @@ xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
 .nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.xcore.op)={vdd-0.65} v(xdut.xcore.on)={vdd-0.65}
 
 .control
+save outp outn
 * a failed operating point would pass silently as a transient one, so the figures come from the end of a run
 tran 5n 3u
 meas tran vop avg v(outp) from=2u to=3u

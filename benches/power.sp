@@ -18,6 +18,7 @@ vcmfb vdd vddcmfb 0
 vrng vdd vddrange 0
 
 .control
+save vdd vdd#branch vbias#branch vfc#branch vout#branch vcmfb#branch vrng#branch
 tran 5n 3u
 meas tran itotal avg i(vdd) from=2u to=3u
 meas tran ibias avg i(vbias) from=2u to=3u

@@ -18,6 +18,7 @@ xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
 .control
 set wr_singlescale
 set wr_vecnames
+save outp outn drive
 * two passes: the second drive is scaled by the swing that the first gave
 tran 1n 4u 0 1n
 let vod = v(outp) - v(outn)
