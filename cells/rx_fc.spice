@@ -17,7 +17,7 @@ xm2 fn inn cs cs sky130_fd_pr__pfet_01v8 w=4800 l=0.15 nf=192 ad=744 as=744 pd=5
 * the fixed part stays well under the 0.3 mA load, so with the pair cut off by a high common mode
 * the cmfb part alone decides, and the loop cannot latch with the outputs at vdd
 xmsp fp vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=4 ad=15.5 as=23.25 pd=1.24 ps=51.86
-xmsn fn vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=4 ad=15.5 as=15.5 pd=1.24 ps=1.24
+xmsn fn vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=4 ad=15.5 as=23.25 pd=1.24 ps=51.86
 xmcp fp cmfb dcp vss sky130_fd_pr__nfet_01v8 w=610 l=1 nf=25 ad=113.46 as=113.46 pd=131.3 ps=131.3
 xmcn fn cmfb dcn vss sky130_fd_pr__nfet_01v8 w=610 l=1 nf=25 ad=113.46 as=113.46 pd=131.3 ps=131.3
 

@@ -245,7 +245,8 @@ def main(path):
     cascodes_n = islands(by_pattern(CENTROID_8 * 6, unit("fp", "op", "vbnc"), unit("fn", "on", "vbnc")))
     sink_p = (["dcp", "fp"] * 3, ["cmfb"] * 5, 24400)
     sink_n = (["fn", "dcn"] * 3, ["cmfb"] * 5, 24400)
-    fixed = islands([chain(by_pattern("ABBA", unit("vss", "fp", "vbn"), unit("vss", "fn", "vbn")))])
+    fixed = islands([chain(by_pattern(pattern, unit("vss", "fp", "vbn"), unit("vss", "fn", "vbn")))
+                     for pattern in ("AB", "BA")])
     sinks = [sink_p, sink_n, sink_p, sink_n, sink_p, *fixed, sink_n, sink_p, sink_n, sink_p, sink_n]
 
     both = (1, -1)
@@ -253,15 +254,15 @@ def main(path):
         (500, tail, {"vbp": both}, ["vdd", "cs", "vdd", "cs", "vdd"]),
         (500, tail, {"vbp": both}, ["vdd", "cs", "vdd", "cs", "vdd"]),
         (500, loads, {"vbp": both}, ["vdd", "lp", "ln", "vdd", "ln", "lp", "vdd"]),
-        (150, cascodes_p, {"vbpc": both}, ["lp", "ln", "op", "on", "on", "op", "ln", "lp"]),
+        (150, cascodes_p, {"vbpc": both}, ["lp", "op", "on", "ln", "lp", "op", "on", "ln"]),
     ], 0)
     stripe = group("p", "cs", [
         (150, pair[0], {"inp": (1,), "inn": (-1,)}, ["cs", "fp", "fn", "cs", "fn", "fp", "cs"], 1),
         (150, pair[1], {"inp": (-1,), "inn": (1,)}, ["cs", "fp", "fn", "cs", "fn", "fp", "cs"], -1),
     ], stripe - WELL_GAP)
     stripe = group("n", "vss", [
-        (150, cascodes_n, {"vbnc": both}, ["fp", "fn", "op", "on", "on", "op", "fn", "fp"]),
-        (1000, sinks, {"cmfb": (1,), "vbn": (-1,)}, ["fp", "fn", "dcp", "dcn", "vss", "dcn", "dcp", "fn", "fp"]),
+        (150, cascodes_n, {"vbnc": both}, ["fp", "op", "on", "fn", "fp", "op", "on", "fn"]),
+        (1000, sinks, {"cmfb": (1,), "vbn": (-1,)}, ["fp", "dcp", "dcn", "fn", "vss", "fp", "dcp", "dcn", "fn"]),
     ], stripe - WELL_GAP)
     resistors(stripe - 1225)
 
