@@ -7,10 +7,11 @@
 xrsp outp mid vss sky130_fd_pr__res_high_po w=0.69 l=86
 xrsn outn mid vss sky130_fd_pr__res_high_po w=0.69 l=86
 
-* pole-zero lag on the sense midpoint, about 1/8 above 0.8 MHz
+* pole-zero lag on the sense midpoint, about 1/7 above 0.7 MHz
 * the cm loop has no feedback factor, so it would cross over at twice the dm loop, where the output
 * pole and the mirror poles sit; the lag brings it down to about the dm crossover
-xrlag mid lag vss sky130_fd_pr__res_high_po w=1 l=8
+* 3.3 k rather than 3.0 k for the cm margin with low passives on the extracted core; more costs range A THD there
+xrlag mid lag vss sky130_fd_pr__res_high_po w=1 l=9
 xclag lag vss sky130_fd_pr__cap_mim_m3_1 w=185 l=185
 
 * offset pairs

@@ -14,7 +14,7 @@ xrbp1 outn bp1 vss sky130_fd_pr__res_high_po w=20 l=4.86
 xrbp2 bp1 bp2 vss sky130_fd_pr__res_high_po w=20 l=4.86
 xrbp3 bp2 bp3 vss sky130_fd_pr__res_high_po w=20 l=4.86
 xrbp4 bp3 inp vss sky130_fd_pr__res_high_po w=20 l=4.86
-* cr_b 70 pF, met3 bottom plate (c1) on the summing node, where its substrate parasitic is lost in the element
+* cr_b 70 pF, met3 bottom plate (c1) on the summing node, its substrate parasitic estimated below
 xcbp outn inp sky130_fd_pr__cap_mim_m3_1 w=186.4 l=186.4
 
 * range b, outp to inn

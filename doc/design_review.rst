@@ -21,7 +21,7 @@ the schematic, in the run ``signoff run signoff/sahel_echo.toml`` unless another
        pole sits near 25 to 40 MHz, and a paper loop gives 43.7 and 48.1 degrees at tt.
      - serious
      - Miller capacitors with nulling resistors. The channel needed more than the plan: 2.3 pF with 2 kohm,
-       GBP near 105 MHz, Cr_A 110 pF and Cr_B 70 pF (doc/notes/channel-loop-margin.md).
+       GBP near 105 MHz, Cr_A 110 pF and Cr_B 70 pF (the design note "Differential phase margin in range A").
      - loop bench, pm_dm_a and pm_dm_b at all four corners: 54.3 and 55.9 degrees worst.
    * - 2
      - A series probe at the outputs reads 53 degrees where the gate break reads 44, so finding 1 would
@@ -72,14 +72,14 @@ the schematic, in the run ``signoff run signoff/sahel_echo.toml`` unless another
      - The range switch pfet is off at 0.7 V and the nfet's resistance modulates with the common mode.
      - moderate
      - nfet 14400 um with its well on vss: 1.32 ohm at ss_cold and 0.76 V, 2.64 ohm on the 7200 um
-       switch before it (doc/notes/rx_range-switch-body.md).
+       switch before it (the design note "rx_range range A switch and its body").
      - range_ron bench, row range_ron (at most 10 ohm at ss_cold, 0.76 V), and its sweep from 0.65 to
        0.85 V; thd_a at ss_cold and ss_cold_rc_low.
    * - 11
      - The common-mode loop can latch through the input pair with a high common mode.
      - serious
      - CMFB error amplifier with an NMOS input that works up to vdd, and folding sinks whose fixed part is
-       a third of the load, so the cmfb part alone decides (doc/notes/channel-cm-latch.md).
+       a third of the load, so the cmfb part alone decides (the design note "Common-mode latch at the first operating point").
      - startup bench at every corner from a supply ramp and from outputs and inputs preset at vdd: 4.8 us
        worst. The overload at 3 times full scale, 200 kHz, range B is not built yet.
    * - 12
@@ -103,6 +103,98 @@ the schematic, in the run ``signoff run signoff/sahel_echo.toml`` unless another
        control. rx_out must be shown at ss_cold.
      - serious
      - Two Vgs and a current source per rail, with the output and replica pfets wide and low in density
-       (doc/notes/rx_out-pfet-headroom.md).
+       (the design note "rx_out pfet headroom at ss_cold").
      - startup bench at ss_cold: idle current 6.1 mA for the channel and floating Vds 0.22 V; thd_a -46.7
        dBc and startup 4.8 us at ss_cold.
+
+Review of the first release
+---------------------------
+
+The first release was read again block by block and its benches were run at corners and crossings outside
+the four it was signed at. The limits then gained a fifth corner, ss_cold_rc_low (ss, 1.62 V, 0 C, res and
+cap low), and the limits of the two drawn blocks. Figures in this table are from the run
+``signoff run signoff/sahel_echo.toml`` of 2026-12-25 with rx_fc and rx_out extracted and the other
+blocks schematic, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - With slow transistors and low passives the first release gave pm_dm_a 40.8 degrees, pm_dm_b 46.1
+       degrees and thd_a -41.5 dBc, because Rf, Cr and the Miller branches move apart from the
+       transistors.
+     - serious
+     - Miller branch of 3.9 pF with a 3.07 kohm nulling resistor, cmfb sense resistors of 41 kohm with a
+       68 pF lag and a 3.3 kohm lag leg, range switch of 14.4 mm (the design notes "Margin and distortion
+       with slow transistors and low passives" and "Common-mode loop on the extracted core").
+     - loop and thd benches at ss_cold_rc_low in CI: pm_dm_a 53.9, pm_dm_b 55.3, pm_cm_a 51.2 degrees,
+       thd_a -45.8 dBc.
+   * - 16
+     - Fast transistors at the low supply and hot, with low passives, gave 49.5 and 49.7 degrees of
+       differential margin and the highest noise.
+     - serious
+     - The fix of case 15.
+     - Crossings on the schematic, outside CI (the design note "Crossings of process, supply,
+       temperature and passives"): 61.7 and 57.4 degrees, 115.5 pA/rtHz, thd_a -48.3 dBc at ff, 1.62 V,
+       85 C, res and cap low.
+   * - 17
+     - The operating point falls back to a transient at the slow corners, and a fallback short of the
+       settled state would give wrong ac and noise figures silently.
+     - moderate
+     - The cause was traced to the positive common-mode loop through the pair and Rf (the design note
+       "Operating point convergence") and not removed. Each ac, noise and loop run prints how far its
+       operating point lies from the settled transient at outp, outn, op and on.
+     - rows op_settle_ac, op_settle_noise and op_settle_loop (at most 1 mV, every corner): below
+       0.001 mV extracted.
+   * - 18
+     - The loop bench's probed channel repeated rx_channel's wiring, and the figure comparing them gated
+       nothing.
+     - moderate
+     - rx_channel_open holds the one wiring with the probe nets brought out, and rx_channel
+       instantiates it with those nets joined.
+     - the loop bench and every other bench use the same subcircuit.
+   * - 19
+     - The MIM model has no bottom plate, and the pending list carried that as a row.
+     - minor
+     - Every MIM that stays schematic (rx_range, rx_cmfb, rx_bias) has an estimated bottom-plate
+       capacitance from the kit's met3 area capacitance, or its bottom plate on a supply.
+     - the schematics of those blocks; the row left signoff/pending.
+   * - 20
+     - The idle current doubles from tt to ff_cold, and power is specified at typical only.
+     - moderate
+     - Idle power is printed at every corner; the quiescent control was not tightened.
+     - startup bench, idle_mw at every corner: 16.4 mW at tt, 10.0 at ss_cold, 12.7 at ss_hot, 37.4 at ff_cold and 10.1 at ss_cold_rc_low.
+   * - 21
+     - Range B noise is mostly current sources, so the stretch row of 100 pA/rtHz is missed at ss_hot.
+     - moderate
+     - Not yet done; further degeneration waits until the rest of the specification is built.
+     - noise bench: 107.5 pA/rtHz at ss_hot and 91.1 at tt extracted; noise_b_stretch stays in
+       signoff/pending.
+
+Review of the plan for the second and third releases
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - The first release's 100 um fingers cannot meet the latch-up rules LU.2 and LU.3 of Magic's full
+       rules (every diffusion within 15 um of a tap contact).
+     - serious
+     - rx_fc is drawn in 25 um fingers and rx_out in fingers of at most 27.5 um between tap stripes,
+       the pair's n-taps on cs symmetric about its centroid axis, and the schematics' nf follow the
+       layout (the design notes "rx_fc layout" and "rx_out layout").
+     - drc of ``signoff run signoff/rx_fc.toml`` and ``signoff run signoff/rx_out.toml``: zero errors
+       in the KLayout deck and Magic's full rules.

@@ -23,46 +23,72 @@ Only SIGNOFF PASS from `signoff run signoff/sahel_echo.toml` is signed off. The 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads, no layout extracted), from the run `signoff run signoff/sahel_echo.toml` of 2026-12-24 on this tree, bench named in the last column. The worst figure is taken over the four corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, res and cap high), ss_hot (1.62 V, 85 °C, high) and ff_cold (1.98 V, 0 °C, low).
+rx_fc and rx_out are drawn (layout/), and every bench simulates them as extracted by Magic (capacitance only) with rx_bias, rx_cmfb and rx_range as schematics with estimated wire loads and MIM bottom plates. Every figure below comes from the run `signoff run signoff/sahel_echo.toml` of 2026-12-25 on this tree, bench named in the last column. The worst figure is taken over the five corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, res and cap high), ss_hot (1.62 V, 85 °C, high), ff_cold (1.98 V, 0 °C, low) and ss_cold_rc_low (1.62 V, 0 °C, low).
 
 | Row | Limit | tt | Worst (corner) | Met | Bench |
 |---|---|---|---|---|---|
-| bw_a, range A bandwidth | ≥ 5 MHz | 10.6 MHz | 8.32 MHz (ss_hot) | yes | ac |
-| bw_b, range B bandwidth | ≥ 4 MHz | 7.89 MHz | 6.16 MHz (ss_hot) | yes | ac |
-| bw_b_stretch | ≥ 5 MHz | 7.89 MHz | 6.16 MHz (ss_hot) | yes (stretch) | ac |
-| noise_b, range B input noise at 3 MHz | ≤ 150 pA/√Hz | 92.4 pA/√Hz | 108.5 pA/√Hz (ss_hot) | yes | noise |
-| noise_b_stretch | ≤ 100 pA/√Hz | 92.4 pA/√Hz | 108.5 pA/√Hz (ss_hot) | no (stretch, pending) | noise |
-| pm_dm_a, differential margin, range A | ≥ 50° | 57.3° | 54.3° (ss_cold) | yes | loop |
-| pm_dm_b, differential margin, range B | ≥ 50° | 60.1° | 55.9° (ff_cold) | yes | loop |
-| pm_cm_a, common-mode margin, range A | ≥ 50° | 58.6° | 54.2° (ss_cold) | yes | loop |
-| pm_cm_b, common-mode margin, range B | ≥ 50° | 59.8° | 55.4° (ff_cold) | yes | loop |
-| thd_a, range A THD, 3 MHz, 1.0 Vpp | ≤ −45 dBc | −47.0 dBc | −46.7 dBc (ss_cold) | yes | thd |
-| mc_vocm, output common-mode error, 30 samples | ±50 mV | | −28.9 to +16.2 mV (ss_cold) | yes | mismatch |
-| mc_vod, output offset, 30 samples | ±10 mV | | −0.83 to +1.45 mV (ss_cold) | yes | mismatch |
-| power, supply power at tt | ≤ 28 mW | 16.2 mW | (tt only) | yes | power |
-| echo_tt, pulse-echo error at tt | ±1.5 dB | +0.25 dB (A), +0.21 dB (B) | | yes | echo |
-| echo, pulse-echo error | ±3 dB | +0.25 dB | +1.20 dB (ss_hot), −0.91 dB (ff_cold) | yes | echo |
-| startup, settling after start | ≤ 10 µs | 3.9 µs (ramp), 3.0 µs (preset) | 4.8 µs (ss_cold, ramp) | yes | startup |
+| bw_a, range A bandwidth | ≥ 5 MHz | 8.50 MHz | 6.64 MHz (ss_hot) | yes | ac |
+| bw_b, range B bandwidth | ≥ 4 MHz | 6.52 MHz | 5.08 MHz (ss_hot) | yes | ac |
+| bw_b_stretch | ≥ 5 MHz | 6.52 MHz | 5.08 MHz (ss_hot) | yes (stretch) | ac |
+| noise_b, range B input noise at 3 MHz | ≤ 150 pA/√Hz | 91.1 pA/√Hz | 107.5 pA/√Hz (ss_hot) | yes | noise |
+| noise_b_stretch | ≤ 100 pA/√Hz | 91.1 pA/√Hz | 107.5 pA/√Hz (ss_hot) | no (stretch, pending) | noise |
+| pm_dm_a, differential margin, range A | ≥ 50° | 72.9° | 53.9° (ss_cold_rc_low) | yes | loop |
+| pm_dm_b, differential margin, range B | ≥ 50° | 71.2° | 55.3° (ss_cold_rc_low) | yes | loop |
+| pm_cm_a, common-mode margin, range A | ≥ 50° | 68.1° | 51.2° (ss_cold_rc_low) | yes | loop |
+| pm_cm_b, common-mode margin, range B | ≥ 50° | 72.9° | 62.8° (ss_cold_rc_low) | yes | loop |
+| thd_a, range A THD, 3 MHz, 1.0 Vpp | ≤ −45 dBc | −46.6 dBc | −45.8 dBc (ss_cold_rc_low) | yes | thd |
+| mc_vocm, output common-mode error, 30 samples | ±50 mV | | −24.8 to +22.3 mV (ss_cold) | yes | mismatch |
+| mc_vod, output offset, 30 samples | ±10 mV | | −0.96 to +1.57 mV (ss_cold) | yes | mismatch |
+| power, supply power at tt | ≤ 28 mW | 16.4 mW | (tt only) | yes | power |
+| echo_tt, pulse-echo error at tt | ±1.5 dB | +0.33 dB (A), +0.32 dB (B) | | yes | echo |
+| echo, pulse-echo error | ±3 dB | +0.33 dB | +1.16 dB (ss_hot, A), −0.79 dB (ff_cold, A) | yes | echo |
+| startup, settling after start | ≤ 10 µs | 5.6 µs (ramp), 4.9 µs (preset) | not settled in the 20 µs run (ss_cold, ramp); 8.4 µs (ss_cold_rc_low, ramp) at the other corners | no (pending) | startup |
+| op_settle_ac, _noise, _loop, operating point against the settled transient | ≤ 1 mV | 0.00002 mV | 0.00006 mV (ff_cold) | yes | ac, noise, loop |
+| range_ron, range A switch at 0.76 V | ≤ 10 Ω (ss_cold) | | 1.32 Ω (ss_cold, schematic) | yes | range_ron |
 | model_zt_b, model against transistors | ±1 dB | | | not built (pending) | model |
 
-Other figures of the same run, at tt: low-frequency transimpedance 199.7 Ω and 399.6 Ω (within 1% of the range values), GBP 104 MHz (ac) and 109 MHz (loop), formula bandwidth √(GBP/(2π·Rf·915 pF)) 9.5 MHz (A) and 7.0 MHz (B), differential crossover 14.2 MHz (A) and 10.2 MHz (B), common-mode crossover 6.4 MHz (A) and 7.0 MHz (B). Block currents at tt are 0.04 mA (rx_bias, plus the 0.05 mA reference), 1.49 mA (rx_fc), 7.10 mA (rx_out), 0.31 mA (rx_cmfb) and 0 (rx_range). The idle channel current is 9.0 mA at tt, 6.1 mA at ss_cold, 7.8 mA at ss_hot and 18.4 mA at ff_cold (startup bench), so power at ff_cold is about 36 mW. The specification sets power at typical only.
+Other figures of the same run, at tt: low-frequency transimpedance 199.7 Ω and 399.6 Ω (within 1% of the range values), GBP 74 to 78 MHz (ac) and 77 to 78 MHz (loop), formula bandwidth √(GBP/(2π·Rf·915 pF)) 8.0 MHz (A) and 5.8 MHz (B), differential crossover 13.2 MHz (A) and 8.5 MHz (B), common-mode crossover 3.5 MHz (A) and 3.9 MHz (B). Block currents at tt are 0.04 mA (rx_bias, plus the 0.05 mA reference), 1.53 mA (rx_fc), 7.16 mA (rx_out), 0.32 mA (rx_cmfb) and 0 (rx_range).
 
-The pulse-echo burst at tt, from `make echo` (schematic):
+Idle power of the channel at each corner, from the startup bench of the same run (supply current after the preset start, times the supply):
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ss_cold_rc_low |
+|---|---|---|---|---|---|
+| Idle power | 16.4 mW | 10.0 mW | 12.7 mW | 37.4 mW | 10.1 mW |
+| Idle current | 9.09 mA | 6.17 mA | 7.86 mA | 18.87 mA | 6.22 mA |
+
+The specification sets power at typical only. The idle current follows the pfet corner through the wide floating pfets of the class-AB control, which is why ff_cold draws about twice the typical power.
+
+### Drawn blocks
+
+| Block | Area (lvs) | DRC, LVS | Own row | tt | Worst (corner) |
+|---|---|---|---|---|---|
+| rx_fc | 22254 µm² | zero errors (KLayout deck and Magic's full rules), match | gm_fc, 4.9 to 9.6 mS | 6.49 mS | 5.68 mS (ss_hot) |
+| rx_out | 48920 µm² | zero errors, match | iq_out, 2.0 to 15.8 mA per side | 3.58 mA | 2.19 mA (ss_cold), 8.80 mA (ff_cold) |
+
+These come from `signoff run signoff/rx_fc.toml` and `signoff run signoff/rx_out.toml` (SIGNOFF PASS each, 2026-12-25, extracted). The other three blocks are schematics; their area is not drawn yet. The layouts, from `make layout-plots`:
+
+![rx_fc layout](doc/rx_fc_layout.png) ![rx_out layout](doc/rx_out_layout.png)
+
+### Crossings
+
+ss at 1.62 V and 85 °C with low passives, ff at 1.62 V and 85 °C with low passives, and ss at 1.98 V at both temperatures were run outside CI on the schematic for the ac, noise, loop and thd benches. Every binding row holds there, the tightest being pm_dm_b 56.6° and thd_a −46.6 dBc at ss, 1.62 V, 85 °C, low (the design note "Crossings of process, supply, temperature and passives").
+
+The pulse-echo burst at tt, from the echo bench of the same run (extracted rx_fc and rx_out):
 
 ![Pulse-echo burst at tt](doc/echo_tt.png)
 
 ## Use
 
-Two commands do all the set-up on a fresh machine:
-
 | Command | What it does |
 |---|---|
+| `make test` | runs the tests of the measurement scripts, draws rx_fc and rx_out into build/gds/, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws build/gds/rx_fc.gds and build/gds/rx_out.gds with the klayout.db scripts in layout/ |
+| `make layout-plots` | writes doc/rx_fc_layout.png and doc/rx_out_layout.png from the built GDS |
 | `make echo` | runs the pulse-echo bench at tt and writes doc/echo_tt.png |
-| `make test` | runs the tests of the measurement scripts, then `signoff run signoff/sahel_echo.toml` |
 
-The project needs `signoff` (the sign-off command, with `signoff help`), ngspice 45, the SKY130 kit under $PDK_ROOT and Python 3 with venv. The Makefile installs numpy, pytest and matplotlib from PyPI into build/venv. `.ci/run` checks for these, prints signoff/pending and calls `make test`. The whole CI run on a clean clone took 27 s on 8 cores (`.ci/run`, 2026-12-24), within the 30-minute aim.
+The project needs `signoff` (the sign-off command, with `signoff help`), ngspice 45, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and Python 3 with venv. The Makefile installs numpy, pytest and matplotlib from PyPI into build/venv. `.ci/run` checks for these, prints signoff/pending and calls `make test`. The run of the channel configuration alone took 39 minutes on 8 cores (`signoff run signoff/sahel_echo.toml`, 2026-12-25), over the 30-minute aim that CI keeps, because each extracted channel holds about 2,200 transistor fingers and needs about 2 GB in ngspice.
 
-While designing, one bench at one corner runs with `signoff sim signoff/sahel_echo.toml BENCH --corner tt`, and all four corners of one bench with `signoff sim signoff/sahel_echo.toml BENCH`.
+While designing, one bench at one corner runs with `signoff sim signoff/sahel_echo.toml BENCH --corner tt` (add `--schematic` to simulate the drawn blocks from their schematics), and all five corners of one bench with `signoff sim signoff/sahel_echo.toml BENCH`. `signoff extract signoff/rx_fc.toml rx_fc` extracts one drawn block and matches it in seconds.
 
 ## Ports
 
@@ -80,11 +106,12 @@ While designing, one bench at one corner runs with `signoff sim signoff/sahel_ec
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit per block, and rx_channel.spice, which wires them once as rx_channel_open (the loop bench's probe nets brought out) and closes those nets in rx_channel |
-| benches/ | the ngspice decks, the element (cmut.spice), the bench surroundings (fixture.spice) |
-| scripts/ | waveform readings (measure.py), the bench post-processing (post.py) and the echo plot |
-| tests/ | tests of the readings, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the open items (pending) |
-| doc/ | the design review table and the design notes |
+| benches/ | the ngspice decks of the channel, the element (cmut.spice), the bench surroundings (fixture.spice), and the block benches rx_fc_gm.sp and rx_out_iq.sp |
+| layout/ | the klayout.db scripts that draw rx_fc and rx_out |
+| scripts/ | waveform readings (measure.py), the bench post-processing (post.py), the echo plot and the layout plot |
+| tests/ | tests of the readings and decks, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the channel's configuration (sahel_echo.toml), one configuration per drawn block (rx_fc.toml, rx_out.toml), the locked limits and the open items (pending) |
+| doc/ | the design review table, the design notes and the plots |
 
 ## Benches
 
@@ -98,12 +125,14 @@ Every bench drives the channel from the Butterworth-van-Dyke element (C0 831.88 
 | loop | AC, series probes at the pair gates, double injection at cmfb | pm_dm_a_deg, pm_dm_b_deg, pm_cm_a_deg, pm_cm_b_deg, gbp_mhz, op_settle_mv |
 | thd | transient, 3 MHz in the motional branch, drive set in two passes for 1.0 Vpp | thd_a_dbc |
 | mismatch | transient, range B, 30 fixed-seed samples at ss_cold | vocm_err_mv, vod_mv |
+| rx_fc_gm (rx_fc.toml) | AC on rx_fc alone with rx_bias, op and on held at vdd − 0.65 V, cmfb found by a DC search | gm_ms |
+| rx_out_iq (rx_out.toml) | transient on rx_out alone with rx_bias, outputs held at 0.7 V, op and on driven to zero output current | iq_side_ma |
 | power | transient, idle, one supply per block | power_mw and each block's current |
 | echo | transient, eight-cycle 3.5 MHz burst in the motional branch, both ranges | zt_err_db per range |
-| startup | transient, 2 µs supply ramp, and outputs and inputs preset at vdd | settle_us per case, idle current, floating-pair Vds |
+| startup | transient, one channel run twice: a 2 µs supply ramp, then outputs and inputs preset at vdd | settle_us per case, idle current and power, floating-pair Vds |
 
-Settling is counted when both outputs stay within 10 mV of their final values, and a final common mode more than 50 mV from vcm fails the bench. The common-mode loop reading is taken at the last crossover, because its return ratio is negative below 1 MHz (doc/notes/channel-cm-loop.md).
+Settling is counted when both outputs stay within 10 mV of their final values, and a final common mode more than 50 mV from vcm fails the bench. The common-mode loop reading is taken at the last crossover, because its return ratio is negative below 1 MHz (the design note "Common-mode loop reading and compensation").
 
 ## Open items
 
-signoff/pending lists the rows and parts not yet met or built: the real-number SystemVerilog model and its row, the drawn rx_fc and rx_out with their analog configurations, the three planted faults, the datasheet and the range B noise stretch row. Every row is judged on the schematic. ngspice reaches the operating point only through its transient fallback in the loop, thd and echo benches at the slow corners and in most mismatch samples, which signoff notes (doc/notes/channel-operating-point.md). Design failures and their fixes are kept in doc/notes/.
+signoff/pending lists the rows and parts not yet met or built, each with its reason and best figure: the startup row (at ss_cold the ramp case of the extracted channel ends in a common-mode limit cycle, the design note "Common-mode loop on the extracted core"), the range B noise stretch row, the real-number SystemVerilog model and its row, the two planted circuit faults, the overload run, the datasheet, and the res_high_po voltage coefficient that the kit leaves out. ngspice reaches the operating point only through its transient fallback in some benches at the slow corners, which signoff notes; the op_settle rows hold each small-signal bench's operating point within 1 mV of the settled transient (the design note "Operating point convergence"). Design failures and their fixes are kept in doc/notes/.

@@ -36,3 +36,7 @@ The harmonic that fails is the second. At 3 MHz the input common mode swings by 
 A weaker common-mode loop above 1 MHz lowers the swing on op and on, so the sense resistors were raised from 30 to 41 k per side, and the lag capacitor from 53 to 68 pF keeps the common-mode margin. Sense resistors of 57 k reached −49.8 dBc but left 31.8° of common-mode margin, and a 57 pF lag capacitor with 41 k left 49.6°. The slower common-mode loop also lengthens start-up (8.4 µs at ss_cold against 4.8), which sets how far this can go.
 
 With Miller 3.9 pF and 3.0 k, 41 k sense resistors, a 68 pF lag capacitor and a 14.4 mm range switch, range A THD is −46.0 dBc at rc_low and every other row holds at the five corners on the schematic. The kept design's margins at rc_low are 54.6° (pm_dm_a), 56.2° (pm_dm_b), 54.2° (pm_cm_a) and 62.7° (pm_cm_b); its ss_cold figure of 67.8° was read later with `signoff sim signoff/sahel_echo.toml loop --corner ss_cold --schematic`, after the drawn blocks lost their wire estimates.
+
+## Extracted
+
+With rx_fc and rx_out extracted and the cmfb lag leg raised to 3.3 k (the design note "Common-mode loop on the extracted core"), `signoff run signoff/sahel_echo.toml` gives at ss_cold_rc_low 53.9° (pm_dm_a), 55.3° (pm_dm_b), 51.2° (pm_cm_a), 62.8° (pm_cm_b) and −45.8 dBc (thd_a).
