@@ -23,29 +23,29 @@ Only SIGNOFF PASS from `signoff run signoff/sahel_echo.toml` is signed off. The 
 
 ## Results
 
-rx_fc and rx_out are drawn (layout/), and every bench simulates them as extracted by Magic (capacitance only) with rx_bias, rx_cmfb and rx_range as schematics with estimated wire loads and MIM bottom plates. Every figure below comes from the run `signoff run signoff/sahel_echo.toml` of 2026-12-25 on this tree, bench named in the last column. The worst figure is taken over the five corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, res and cap high), ss_hot (1.62 V, 85 °C, high), ff_cold (1.98 V, 0 °C, low) and ss_cold_rc_low (1.62 V, 0 °C, low).
+rx_fc and rx_out are drawn (layout/), and every bench simulates them as extracted by Magic (capacitance only) with rx_bias, rx_cmfb and rx_range as schematics with estimated wire loads and MIM bottom plates. Every figure below comes from the run `signoff run signoff/sahel_echo.toml` of 2026-12-25 on this tree, bench named in the last column; "extracted" means rx_fc and rx_out extracted and the other blocks schematic. The worst figure is taken over the five corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, res and cap high), ss_hot (1.62 V, 85 °C, high), ff_cold (1.98 V, 0 °C, low) and ss_cold_rc_low (1.62 V, 0 °C, low).
 
-| Row | Limit | tt | Worst (corner) | Met | Bench |
-|---|---|---|---|---|---|
-| bw_a, range A bandwidth | ≥ 5 MHz | 8.50 MHz | 6.64 MHz (ss_hot) | yes | ac |
-| bw_b, range B bandwidth | ≥ 4 MHz | 6.52 MHz | 5.08 MHz (ss_hot) | yes | ac |
-| bw_b_stretch | ≥ 5 MHz | 6.52 MHz | 5.08 MHz (ss_hot) | yes (stretch) | ac |
-| noise_b, range B input noise at 3 MHz | ≤ 150 pA/√Hz | 91.1 pA/√Hz | 107.5 pA/√Hz (ss_hot) | yes | noise |
-| noise_b_stretch | ≤ 100 pA/√Hz | 91.1 pA/√Hz | 107.5 pA/√Hz (ss_hot) | no (stretch, pending) | noise |
-| pm_dm_a, differential margin, range A | ≥ 50° | 72.9° | 53.9° (ss_cold_rc_low) | yes | loop |
-| pm_dm_b, differential margin, range B | ≥ 50° | 71.2° | 55.3° (ss_cold_rc_low) | yes | loop |
-| pm_cm_a, common-mode margin, range A | ≥ 50° | 68.1° | 51.2° (ss_cold_rc_low) | yes | loop |
-| pm_cm_b, common-mode margin, range B | ≥ 50° | 72.9° | 62.8° (ss_cold_rc_low) | yes | loop |
-| thd_a, range A THD, 3 MHz, 1.0 Vpp | ≤ −45 dBc | −46.6 dBc | −45.8 dBc (ss_cold_rc_low) | yes | thd |
-| mc_vocm, output common-mode error, 30 samples | ±50 mV | | −24.8 to +22.3 mV (ss_cold) | yes | mismatch |
-| mc_vod, output offset, 30 samples | ±10 mV | | −0.96 to +1.57 mV (ss_cold) | yes | mismatch |
-| power, supply power at tt | ≤ 28 mW | 16.4 mW | (tt only) | yes | power |
-| echo_tt, pulse-echo error at tt | ±1.5 dB | +0.33 dB (A), +0.32 dB (B) | | yes | echo |
-| echo, pulse-echo error | ±3 dB | +0.33 dB | +1.16 dB (ss_hot, A), −0.79 dB (ff_cold, A) | yes | echo |
-| startup, settling after start | ≤ 10 µs | 5.6 µs (ramp), 4.9 µs (preset) | not settled in the 20 µs run (ss_cold, ramp); 8.4 µs (ss_cold_rc_low, ramp) at the other corners | no (pending) | startup |
-| op_settle_ac, _noise, _loop, operating point against the settled transient | ≤ 1 mV | 0.00002 mV | 0.00006 mV (ff_cold) | yes | ac, noise, loop |
-| range_ron, range A switch at 0.76 V | ≤ 10 Ω (ss_cold) | | 1.32 Ω (ss_cold, schematic) | yes | range_ron |
-| model_zt_b, model against transistors | ±1 dB | | | not built (pending) | model |
+| Row | Limit | tt | Worst (corner) | Met | Source | Bench |
+|---|---|---|---|---|---|---|
+| bw_a, range A bandwidth | ≥ 5 MHz | 8.50 MHz | 6.64 MHz (ss_hot) | yes | extracted | ac |
+| bw_b, range B bandwidth | ≥ 4 MHz | 6.52 MHz | 5.08 MHz (ss_hot) | yes | extracted | ac |
+| bw_b_stretch | ≥ 5 MHz | 6.52 MHz | 5.08 MHz (ss_hot) | yes (stretch) | extracted | ac |
+| noise_b, range B input noise at 3 MHz | ≤ 150 pA/√Hz | 91.1 pA/√Hz | 107.5 pA/√Hz (ss_hot) | yes | extracted | noise |
+| noise_b_stretch | ≤ 100 pA/√Hz | 91.1 pA/√Hz | 107.5 pA/√Hz (ss_hot) | no (stretch, pending) | extracted | noise |
+| pm_dm_a, differential margin, range A | ≥ 50° | 72.9° | 53.9° (ss_cold_rc_low) | yes | extracted | loop |
+| pm_dm_b, differential margin, range B | ≥ 50° | 71.2° | 55.3° (ss_cold_rc_low) | yes | extracted | loop |
+| pm_cm_a, common-mode margin, range A | ≥ 50° | 68.1° | 51.2° (ss_cold_rc_low) | yes | extracted | loop |
+| pm_cm_b, common-mode margin, range B | ≥ 50° | 72.9° | 62.8° (ss_cold_rc_low) | yes | extracted | loop |
+| thd_a, range A THD, 3 MHz, 1.0 Vpp | ≤ −45 dBc | −46.6 dBc | −45.8 dBc (ss_cold_rc_low) | yes | extracted | thd |
+| mc_vocm, output common-mode error, 30 samples | ±50 mV | | −24.8 to +22.3 mV (ss_cold) | yes | extracted | mismatch |
+| mc_vod, output offset, 30 samples | ±10 mV | | −0.96 to +1.57 mV (ss_cold) | yes | extracted | mismatch |
+| power, supply power at tt | ≤ 28 mW | 16.4 mW | (tt only) | yes | extracted | power |
+| echo_tt, pulse-echo error at tt | ±1.5 dB | +0.33 dB (A), +0.32 dB (B) | | yes | extracted | echo |
+| echo, pulse-echo error | ±3 dB | +0.33 dB | +1.16 dB (ss_hot, A), −0.79 dB (ff_cold, A) | yes | extracted | echo |
+| startup, settling after start | ≤ 10 µs | 5.6 µs (ramp), 4.9 µs (preset) | not settled in the 20 µs run (ss_cold, ramp); 8.4 µs (ss_cold_rc_low, ramp) at the other corners | no (pending) | extracted | startup |
+| op_settle_ac, _noise, _loop, operating point against the settled transient | ≤ 1 mV | 0.00002 mV | 0.00006 mV (ff_cold) | yes | extracted | ac, noise, loop |
+| range_ron, range A switch at 0.76 V | ≤ 10 Ω (ss_cold) | | 1.32 Ω (ss_cold) | yes | schematic (switch alone) | range_ron |
+| model_zt_b, model against transistors | ±1 dB | | | not built (pending) | | model |
 
 Other figures of the same run, at tt: low-frequency transimpedance 199.7 Ω and 399.6 Ω (within 1% of the range values), GBP 74 to 78 MHz (ac) and 77 to 78 MHz (loop), formula bandwidth √(GBP/(2π·Rf·915 pF)) 8.0 MHz (A) and 5.8 MHz (B), differential crossover 13.2 MHz (A) and 8.5 MHz (B), common-mode crossover 3.5 MHz (A) and 3.9 MHz (B). Block currents at tt are 0.04 mA (rx_bias, plus the 0.05 mA reference), 1.53 mA (rx_fc), 7.16 mA (rx_out), 0.32 mA (rx_cmfb) and 0 (rx_range).
 
@@ -71,7 +71,7 @@ These come from `signoff run signoff/rx_fc.toml` and `signoff run signoff/rx_out
 
 ### Crossings
 
-ss at 1.62 V and 85 °C with low passives, ff at 1.62 V and 85 °C with low passives, and ss at 1.98 V at both temperatures were run outside CI on the schematic for the ac, noise, loop and thd benches. Every binding row holds there, the tightest being pm_dm_b 56.6° and thd_a −46.6 dBc at ss, 1.62 V, 85 °C, low (the design note "Crossings of process, supply, temperature and passives").
+ss at 1.62 V and 85 °C with low passives, ff at 1.62 V and 85 °C with low passives, and ss at 1.98 V at both temperatures were run outside CI on the schematic for the ac, noise, loop and thd benches. Every binding row holds there, the tightest being pm_dm_b 56.6° and thd_a −46.2 dBc at ss, 1.62 V, 85 °C, low (the design note "Crossings of process, supply, temperature and passives").
 
 The pulse-echo burst at tt, from the echo bench of the same run (extracted rx_fc and rx_out):
 

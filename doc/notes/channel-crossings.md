@@ -11,6 +11,8 @@ The five corners pair slow transistors with a low supply and fast ones with a hi
 
 ## Schematic
 
+The figures below are from the design with the 3.3 k cmfb lag leg (the design note "Common-mode loop on the extracted core"); an earlier run with the 3.0 k leg gave common-mode margins 1° to 7° lower (pm_cm_a 57.5° and pm_cm_b 64.8° in the first case) and the other figures within 0.5° and 0.4 dB.
+
 | Row (limit) | ss 1.62 V 85 °C low | ff 1.62 V 85 °C low | ss 1.98 V 0 °C high | ss 1.98 V 85 °C high |
 |---|---|---|---|---|
 | bw_a (≥ 5 MHz) | 11.1 MHz | 9.76 MHz | 6.69 MHz | 6.36 MHz |
@@ -18,9 +20,9 @@ The five corners pair slow transistors with a low supply and fast ones with a hi
 | noise_b (≤ 150 pA/√Hz) | 106.1 | 115.5 | 80.4 | 101.9 |
 | pm_dm_a (≥ 50°) | 57.0° | 61.7° | 67.6° | 78.7° |
 | pm_dm_b (≥ 50°) | 56.6° | 57.4° | 88.9° | 86.9° |
-| pm_cm_a (≥ 50°) | 57.5° | 66.8° | 69.7° | 70.3° |
-| pm_cm_b (≥ 50°) | 64.8° | 70.6° | 74.2° | 74.5° |
-| thd_a (≤ −45 dBc) | −46.6 dBc | −48.3 dBc | −52.2 dBc | −53.7 dBc |
-| op_settle, largest (≤ 1 mV) | 0.053 mV | 0.011 mV | 0.0002 mV | 0.065 mV |
+| pm_cm_a (≥ 50°) | 61.6° | 68.6° | 70.9° | 71.5° |
+| pm_cm_b (≥ 50°) | 66.5° | 72.2° | 75.3° | 75.4° |
+| thd_a (≤ −45 dBc) | −46.2 dBc | −48.3 dBc | −51.9 dBc | −53.5 dBc |
+| op_settle, largest (≤ 1 mV) | 0.043 mV | 0.006 mV | 0.0002 mV | 0.065 mV |
 
 Every binding row holds at the four crossings. The tightest are the differential margins and THD with low passives, as at ss_cold_rc_low itself, and range B bandwidth with high passives at 85 °C, where Rf·C rises. Two stretch rows miss: noise_b_stretch (100 pA/√Hz) at three of the four crossings, worst 115.5 pA/√Hz at ff, 1.62 V, 85 °C, and bw_b_stretch (5 MHz) at ss, 1.98 V, 85 °C with 4.996 MHz.
