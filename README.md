@@ -23,7 +23,7 @@ Only SIGNOFF PASS from `signoff run signoff/sahel_echo.toml` is signed off. The 
 
 ## Results
 
-rx_fc and rx_out are drawn (layout/), and every bench simulates them as extracted by Magic (capacitance only) with rx_bias, rx_cmfb and rx_range as schematics with estimated wire loads and MIM bottom plates. Every figure below comes from the run `signoff run signoff/sahel_echo.toml` of 2026-12-25 on this tree, bench named in the last column; "extracted" means rx_fc and rx_out extracted and the other blocks schematic. The worst figure is taken over the five corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, res and cap high), ss_hot (1.62 V, 85 °C, high), ff_cold (1.98 V, 0 °C, low) and ss_cold_rc_low (1.62 V, 0 °C, low).
+rx_fc and rx_out are drawn (layout/), and every bench simulates them as extracted by Magic (capacitance only) with rx_bias, rx_cmfb and rx_range as schematics with estimated wire loads and MIM bottom plates. Every figure below comes from the run `signoff run signoff/sahel_echo.toml` of 2026-12-25 on this tree (within `.ci/run` on a clean clone), bench named in the last column; "extracted" means rx_fc and rx_out extracted and the other blocks schematic. The worst figure is taken over the five corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, res and cap high), ss_hot (1.62 V, 85 °C, high), ff_cold (1.98 V, 0 °C, low) and ss_cold_rc_low (1.62 V, 0 °C, low).
 
 | Row | Limit | tt | Worst (corner) | Met | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ The pulse-echo burst at tt, from the echo bench of the same run (extracted rx_fc
 | `make layout-plots` | writes doc/rx_fc_layout.png and doc/rx_out_layout.png from the built GDS |
 | `make echo` | runs the pulse-echo bench at tt and writes doc/echo_tt.png |
 
-The project needs `signoff` (the sign-off command, with `signoff help`), ngspice 45, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and Python 3 with venv. The Makefile installs numpy, pytest and matplotlib from PyPI into build/venv. `.ci/run` checks for these, prints signoff/pending and calls `make test`. The run of the channel configuration alone took 39 minutes on 8 cores (`signoff run signoff/sahel_echo.toml`, 2026-12-25), over the 30-minute aim that CI keeps, because each extracted channel holds about 2,200 transistor fingers and needs about 2 GB in ngspice.
+The project needs `signoff` (the sign-off command, with `signoff help`), ngspice 45, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and Python 3 with venv. The Makefile installs numpy, pytest and matplotlib from PyPI into build/venv. `.ci/run` checks for these, prints signoff/pending and calls `make test`. The whole CI run on a clean clone took 44 minutes on 8 cores (`.ci/run`, 2026-12-25, of which the channel's spec check took 39 minutes), over the 30-minute aim, because each extracted channel holds about 2,200 transistor fingers and needs about 2 GB in ngspice.
 
 While designing, one bench at one corner runs with `signoff sim signoff/sahel_echo.toml BENCH --corner tt` (add `--schematic` to simulate the drawn blocks from their schematics), and all five corners of one bench with `signoff sim signoff/sahel_echo.toml BENCH`. `signoff extract signoff/rx_fc.toml rx_fc` extracts one drawn block and matches it in seconds.
 
