@@ -142,7 +142,7 @@ blocks schematic, unless another run is named.
      - The fix of case 15.
      - Crossings on the schematic, outside CI (the design note "Crossings of process, supply,
        temperature and passives"): 61.7 and 57.4 degrees, 115.5 pA/rtHz, thd_a -48.3 dBc at ff, 1.62 V,
-       85 C, res and cap low.
+       85 C, res and cap low; extracted there 59.2 and 55.4 degrees, 115.2 pA/rtHz and -45.6 dBc.
    * - 17
      - The operating point falls back to a transient at the slow corners, and a fallback short of the
        settled state would give wrong ac and noise figures silently.

@@ -71,7 +71,7 @@ These come from `signoff run signoff/rx_fc.toml` and `signoff run signoff/rx_out
 
 ### Crossings
 
-ss at 1.62 V and 85 °C with low passives, ff at 1.62 V and 85 °C with low passives, and ss at 1.98 V at both temperatures were run outside CI on the schematic for the ac, noise, loop and thd benches. Every binding row holds there, the tightest being pm_dm_b 56.6° and thd_a −46.2 dBc at ss, 1.62 V, 85 °C, low (the design note "Crossings of process, supply, temperature and passives").
+ss at 1.62 V and 85 °C with low passives, ff at 1.62 V and 85 °C with low passives, and ss at 1.98 V at both temperatures were run outside CI on the schematic for the ac, noise, loop and thd benches. Every binding row holds there on the schematic, the tightest being pm_dm_b 56.6° and thd_a −46.2 dBc at ss, 1.62 V, 85 °C, low. The two low-passive crossings at 85 °C were also run with rx_fc and rx_out extracted: thd_a is −44.9 dBc at ss, 1.62 V, 85 °C, low, 0.08 dB short of −45, and stands in signoff/pending; every other row holds (the design note "Crossings of process, supply, temperature and passives").
 
 The pulse-echo burst at tt, from the echo bench of the same run (extracted rx_fc and rx_out):
 
@@ -135,4 +135,4 @@ Settling is counted when both outputs stay within 10 mV of their final values, a
 
 ## Open items
 
-signoff/pending lists the rows and parts not yet met or built, each with its reason and best figure: the startup row (at ss_cold the ramp case of the extracted channel ends in a common-mode limit cycle, the design note "Common-mode loop on the extracted core"), the range B noise stretch row, the real-number SystemVerilog model and its row, the two planted circuit faults, the overload run, the datasheet, and the res_high_po voltage coefficient that the kit leaves out. ngspice reaches the operating point only through its transient fallback in some benches at the slow corners, which signoff notes; the op_settle rows hold each small-signal bench's operating point within 1 mV of the settled transient (the design note "Operating point convergence"). Design failures and their fixes are kept in doc/notes/.
+signoff/pending lists the rows and parts not yet met or built, each with its reason and best figure: the startup row (at ss_cold the ramp case of the extracted channel ends in a common-mode limit cycle, the design note "Common-mode loop on the extracted core"), the range B noise stretch row, range A THD at the extracted crossing ss, 1.62 V, 85 °C with low passives, the real-number SystemVerilog model and its row, the two planted circuit faults, the overload run, the datasheet, and the res_high_po voltage coefficient that the kit leaves out. ngspice reaches the operating point only through its transient fallback in some benches at the slow corners, which signoff notes; the op_settle rows hold each small-signal bench's operating point within 1 mV of the settled transient (the design note "Operating point convergence"). Design failures and their fixes are kept in doc/notes/.

@@ -26,3 +26,19 @@ The figures below are from the design with the 3.3 k cmfb lag leg (the design no
 | op_settle, largest (≤ 1 mV) | 0.043 mV | 0.006 mV | 0.0002 mV | 0.065 mV |
 
 Every binding row holds at the four crossings. The tightest are the differential margins and THD with low passives, as at ss_cold_rc_low itself, and range B bandwidth with high passives at 85 °C, where Rf·C rises. Two stretch rows miss: noise_b_stretch (100 pA/√Hz) at three of the four crossings, worst 115.5 pA/√Hz at ff, 1.62 V, 85 °C, and bw_b_stretch (5 MHz) at ss, 1.98 V, 85 °C with 4.996 MHz.
+
+## Extracted
+
+The two crossings with low passives at 85 °C were run again with rx_fc and rx_out extracted (`signoff sim signoff/sahel_echo.toml BENCH` with the same options, no `--schematic`), on the final design.
+
+| Row (limit) | ss 1.62 V 85 °C low | ff 1.62 V 85 °C low |
+|---|---|---|
+| bw_a, bw_b (≥ 5, ≥ 4 MHz) | 11.0, 8.09 MHz | 9.69, 7.28 MHz |
+| noise_b (≤ 150 pA/√Hz) | 106.0 | 115.2 |
+| pm_dm_a (≥ 50°) | 54.6° | 59.2° |
+| pm_dm_b (≥ 50°) | 54.4° | 55.4° |
+| pm_cm_a (≥ 50°) | 54.4° | 65.8° |
+| pm_cm_b (≥ 50°) | 64.6° | 70.4° |
+| thd_a (≤ −45 dBc) | −44.9 dBc | −45.6 dBc |
+
+thd_a misses by 0.08 dB at ss, 1.62 V, 85 °C with low passives. The cause is the one found at ss_cold_rc_low: low Rf and Cr let the summing nodes' common mode swing most, and the common-mode loop carries that swing onto op and on, where the output stage mixes it into a second harmonic. The 3.0 k lag leg would give about 1.3 dB more there (as at ss_cold_rc_low, −47.1 against −45.8 dBc) but leaves pm_cm_a at 43.8° at ss_cold_rc_low, so the two rows cannot both be met by the lag leg alone (the design note "Common-mode loop on the extracted core"). The miss stands in signoff/pending as crossing_thd_hot_rc_low. The crossings at 1.98 V were not run extracted.
