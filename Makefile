@@ -4,10 +4,13 @@ VENV := build/venv
 BIN := $(CURDIR)/$(VENV)/bin
 RUN := PATH=$(BIN):$$PATH MPLCONFIGDIR=$(CURDIR)/build/mpl
 ECHO_RUN := build/signoff/sahel_echo.sim.echo/spec/echo/tt
+MODEL_RUN := build/signoff/sahel_echo.sim.model/spec/model/tt
+THD_RUN := build/signoff/sahel_echo.sim.thd/spec/thd/tt
+OVERLOAD_CORNERS := tt ss_cold ff_cold
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/rx_*.py))
 
-.PHONY: test pytest layout layout-plots signoff echo clean
+.PHONY: test pytest layout layout-plots signoff echo model-thd model-noise overload clean
 
 test: pytest layout signoff
 
@@ -35,6 +38,31 @@ signoff: $(VENV)/ready layout
 echo: $(VENV)/ready
 	$(RUN) signoff sim signoff/sahel_echo.toml echo --corner tt
 	$(RUN) python scripts/plot_echo.py $(ECHO_RUN) doc/echo_tt.png
+
+# long records on the model, with the transistors' figures at tt beside them
+$(MODEL_RUN)/model_params.json: | $(VENV)/ready layout
+	$(RUN) signoff sim signoff/sahel_echo.toml model --corner tt
+
+$(THD_RUN)/post.log: | $(VENV)/ready layout
+	$(RUN) signoff sim signoff/sahel_echo.toml thd --corner tt
+
+model-thd: $(MODEL_RUN)/model_params.json $(THD_RUN)/post.log
+	mkdir -p doc/records
+	anchor=$$(sed -n 's/^thd_a_dbc = //p' $(THD_RUN)/post.log); \
+		$(RUN) python scripts/model.py thd-sweep $(MODEL_RUN)/model_params.json --anchor-dbc "$$anchor" \
+		--out doc/records/model_thd_tt.md
+
+model-noise: $(MODEL_RUN)/model_params.json
+	mkdir -p doc/records
+	$(RUN) python scripts/model.py noise-spectrum $(MODEL_RUN)/model_params.json \
+		$$(cat $(MODEL_RUN)/noise_anchors.txt) --out doc/records/model_noise_tt.md
+
+# range B at three times full scale, on the transistors; a failing corner does not stop the others
+overload: $(VENV)/ready layout
+	mkdir -p build/overload
+	status=0; for corner in $(OVERLOAD_CORNERS); do \
+		$(RUN) signoff sim records/sahel_echo_records.toml overload --corner $$corner \
+			> build/overload/$$corner.log 2>&1 || status=1; cat build/overload/$$corner.log; done; exit $$status
 
 clean:
 	rm -rf build

@@ -23,14 +23,12 @@ foreach scope a b
     alterparam rng=1
     reset
   end
+  * post.py reads the low-frequency transimpedance and the bandwidth from the file
   ac dec 40 1k 200meg
-  let zt = vm(outp,outn)
+  let zt = v(outp,outn)
+  wrdata ac_{$scope}.txt zt
   let gain = vm(outp,outn)/vm(inp,inn)
-  meas ac zlf find zt at=10k
-  let limit = zlf/sqrt(2)
-  meas ac bw when zt=limit fall=1
   meas ac gain1m find gain at=1meg
-  let bw_mhz = bw/1e6
   let gbp = gain1m*1e6
   let gbp_mhz = gbp/1e6
   if $other = 0
@@ -39,8 +37,6 @@ foreach scope a b
     let rf = 200
   end
   let formula_mhz = sqrt(gbp/(2*pi*rf*915p))/1e6
-  echo "zt_{$scope}_lf_ohm = $&zlf"
-  echo "bw_{$scope}_mhz = $&bw_mhz"
   echo "gbp_{$scope}_mhz = $&gbp_mhz"
   echo "bw_formula_{$scope}_mhz = $&formula_mhz"
 

@@ -1,4 +1,4 @@
-noise: input-referred current noise of range B at 3 MHz
+noise: input-referred current noise of range B from 100 kHz to 20 MHz
 .include $ROOT/benches/cmut.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/cells/rx_channel.spice
@@ -17,13 +17,11 @@ xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
 set wr_singlescale
 set wr_vecnames
 * the sparse solver stays, because KLU breaks .noise
-* meas does not read noise plots, so the middle of three points at 3 MHz is taken
-noise v(outp,outn) iin lin 3 2.999meg 3.001meg
+* meas does not read noise plots, so the spectrum goes to a file and post.py reads it at 3 MHz
+* 100 points a decade, because the element's series resonance at 3.5 MHz bends the spectrum near 3 MHz
+noise v(outp,outn) iin dec 100 100k 20meg
 setplot noise1
-let in_pa = inoise_spectrum[1]*1e12
-let out_nv = onoise_spectrum[1]*1e9
-echo "in_b_pa = $&in_pa"
-echo "out_b_nv = $&out_nv"
+wrdata noise_b.txt inoise_spectrum onoise_spectrum
 
 * operating point of the noise analysis against the state a transient settles to
 op

@@ -96,6 +96,44 @@ def loop_margin(frequency, loop_gain, positive_at_low=True):
     return math.exp(log_f), 180.0 + wrapped
 
 
+def log_log_at(abscissa, values, at):
+    """Value at one abscissa, interpolated on log-log axes."""
+    abscissa = np.asarray(abscissa, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if abscissa.size < 2 or abscissa.shape != values.shape:
+        raise MeasureError("interpolation needs at least two points, one value per abscissa")
+    if not np.all(np.isfinite(abscissa)) or not np.all(np.isfinite(values)):
+        raise MeasureError("values that are not finite")
+    if abscissa[0] <= 0 or not np.all(np.diff(abscissa) > 0):
+        raise MeasureError("the abscissa is not positive and increasing")
+    if not np.all(values > 0):
+        raise MeasureError("values that are not positive have no logarithm")
+    if not abscissa[0] <= at <= abscissa[-1]:
+        raise MeasureError(f"{at:g} is outside {abscissa[0]:g} to {abscissa[-1]:g}")
+    return float(np.exp(np.interp(math.log(at), np.log(abscissa), np.log(values))))
+
+
+def bandwidth(frequency, transimpedance, reference):
+    """Magnitude at the reference frequency and the first fall 3 dB below it.
+
+    The crossing is interpolated in magnitude against log frequency between the
+    two points around it.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(transimpedance))
+    low = log_log_at(frequency, magnitude, reference)
+    limit = low / math.sqrt(2)
+
+    falling = np.nonzero((magnitude[:-1] > limit) & (magnitude[1:] <= limit) & (frequency[1:] > reference))[0]
+    if falling.size == 0:
+        raise MeasureError(f"the magnitude never falls 3 dB below {low:.6g} after {reference:g} Hz")
+    lower = falling[0]
+    upper = lower + 1
+    share = (magnitude[lower] - limit) / (magnitude[lower] - magnitude[upper])
+    log_f = math.log(frequency[lower]) + share * math.log(frequency[upper] / frequency[lower])
+    return low, math.exp(log_f)
+
+
 def tone(time, signal, frequency, start, stop):
     """Complex amplitude of one tone, by least squares over [start, stop]."""
     time = np.asarray(time, dtype=float)
@@ -147,14 +185,24 @@ def peak_to_peak(time, signal, frequency, start, periods):
 def settle_time(time, signals, targets, tolerances, start):
     """Time after start at which every signal last enters its band and stays.
 
-    Fails if any signal is outside its band at the end of the run.
+    A signal outside its band at the end of the run has not settled, and the
+    whole run after start is returned.
     """
     time = np.asarray(time, dtype=float)
+    if not signals or not len(signals) == len(targets) == len(tolerances):
+        raise MeasureError("one target and one tolerance are needed for each signal")
+    if time.size < 2 or not np.all(np.diff(time) >= 0):
+        raise MeasureError("time is not increasing")
+    if time[-1] <= start:
+        raise MeasureError("the run ends before the start")
     inside = np.ones_like(time, dtype=bool)
     for signal, target, tolerance in zip(signals, targets, tolerances):
-        inside &= np.abs(np.asarray(signal, dtype=float) - target) <= tolerance
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != time.shape:
+            raise MeasureError("a signal is not as long as the run")
+        inside &= np.abs(signal - target) <= tolerance
     if not inside[-1]:
-        raise MeasureError("the outputs have not settled by the end of the run")
+        return time[-1] - start
     outside = np.nonzero(~inside)[0]
     if outside.size == 0:
         return 0.0

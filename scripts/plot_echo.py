@@ -28,7 +28,7 @@ def main(argv):
             axis.plot(time, -data["im"] * ohm * 1e3, color="0.6", label=f"motional current into inp x {ohm} ohm")
             axis.plot(time, data["vod"] * 1e3, color="C0", label="v(outp, outn)")
             axis.set_ylabel("mV")
-            axis.set_title(f"range {scope.upper()} ({ohm} ohm), schematic, tt", fontsize=9)
+            axis.set_title(f"range {scope.upper()} ({ohm} ohm), rx_fc and rx_out extracted, tt", fontsize=9)
             axis.legend(fontsize=7, loc="upper right")
     except MeasureError as error:
         print(f"plot_echo.py: {error}", file=sys.stderr)

@@ -11,10 +11,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import (MeasureError, loop_margin, middlebrook, peak_to_peak, read_wrdata,  # noqa: E402
-                     settle_offset, settle_time, spectrum_at, thd_dbc)
+from measure import (MeasureError, bandwidth, log_log_at, loop_margin, middlebrook, peak_to_peak,  # noqa: E402
+                     read_wrdata, settle_offset, settle_time, spectrum_at, thd_dbc)
 
 VCM = 0.7
+ZT_REFERENCE = 10e3
+NOISE_FREQUENCY = 3e6
 VOCM_WINDOW = 0.05
 SETTLE_BAND = 0.01
 SETTLE_TAIL = 1e-6
@@ -41,10 +43,18 @@ def op_settle(folder, scopes):
 
 
 def ac(folder):
+    for scope in "ab":
+        data = read_wrdata(os.path.join(folder, f"ac_{scope}.txt"), ["frequency", "zt"])
+        low, corner = bandwidth(data["frequency"], data["zt"], ZT_REFERENCE)
+        figure(f"zt_{scope}_lf_ohm", low)
+        figure(f"bw_{scope}_mhz", corner / 1e6)
     op_settle(folder, "ab")
 
 
 def noise(folder):
+    data = read_wrdata(os.path.join(folder, "noise_b.txt"), ["frequency", "inoise_spectrum", "onoise_spectrum"])
+    figure("in_b_pa", log_log_at(data["frequency"], data["inoise_spectrum"], NOISE_FREQUENCY) * 1e12)
+    figure("out_b_nv", log_log_at(data["frequency"], data["onoise_spectrum"], NOISE_FREQUENCY) * 1e9)
     op_settle(folder, "b")
 
 
@@ -92,15 +102,21 @@ def echo(folder):
 
 def startup(folder):
     for case, start in (("ramp", 2e-6), ("preset", 0.0)):
-        data = read_wrdata(os.path.join(folder, f"startup_{case}.txt"), ["outp", "outn"])
+        data = read_wrdata(os.path.join(folder, f"startup_{case}.txt"), ["time", "outp", "outn"])
         time = data["time"]
+        if time[-1] - SETTLE_TAIL <= max(time[0], start):
+            raise MeasureError(f"{case}: the run is too short to read")
         tail = time >= time[-1] - SETTLE_TAIL
         finals = [float(np.mean(data[name][tail])) for name in ("outp", "outn")]
         common = 0.5 * sum(finals)
+
+        # a channel latched at a rail is steady there, and the band alone would call it settled
         if abs(common - VCM) > VOCM_WINDOW:
-            raise MeasureError(f"{case}: the outputs end at {common:.3f} V, outside {VCM} V +- {VOCM_WINDOW} V")
-        seconds = settle_time(time, [data["outp"], data["outn"]], finals, [SETTLE_BAND] * 2, start)
+            seconds = time[-1] - start
+        else:
+            seconds = settle_time(time, [data["outp"], data["outn"]], finals, [SETTLE_BAND] * 2, start)
         figure("settle_us", seconds * 1e6)
+        figure("final_cm_v", common)
 
 
 def main(argv):

@@ -1,0 +1,162 @@
+import math
+
+import numpy as np
+import pytest
+
+import model_bench as bench
+from measure import MeasureError
+
+
+def sweep(low=1e3, high=1e9, per_decade=20):
+    return np.logspace(math.log10(low), math.log10(high), int(per_decade * math.log10(high / low)) + 1)
+
+
+def test_two_pole_fit_known_answer():
+    frequency = sweep()
+    gain = bench.two_pole(frequency, 800.0, 80e6 / 800.0, 60e6)
+    a0, gbp, p2, worst_db, worst_deg = bench.fit_two_pole(frequency, gain)
+    assert a0 == pytest.approx(800.0, rel=1e-3)
+    assert gbp == pytest.approx(80e6, rel=1e-3)
+    assert p2 == pytest.approx(60e6, rel=1e-3)
+    assert worst_db < 0.01 and worst_deg < 0.1
+
+
+def test_two_pole_fit_tells_the_poles_apart():
+    frequency = sweep()
+    slow = bench.fit_two_pole(frequency, bench.two_pole(frequency, 800.0, 1e5, 30e6))
+    fast = bench.fit_two_pole(frequency, bench.two_pole(frequency, 800.0, 1e5, 60e6))
+    assert fast[2] / slow[2] == pytest.approx(2.0, rel=1e-2)
+
+
+def test_two_pole_fit_of_an_inverted_gain_fails():
+    frequency = sweep()
+    with pytest.raises(MeasureError):
+        bench.fit_two_pole(frequency, -bench.two_pole(frequency, 800.0, 1e5, 60e6))
+
+
+def test_two_pole_fit_needs_points_in_band():
+    frequency = sweep(1e8, 1e9)
+    with pytest.raises(MeasureError):
+        bench.fit_two_pole(frequency, bench.two_pole(frequency, 800.0, 1e5, 60e6))
+
+
+def test_response_between_points():
+    frequency = sweep(1e3, 1e8)
+    response = 400.0 / (1 + 1j * frequency / 5e6)
+    value = bench.at_frequency(frequency, response, 3e6)
+    assert value == pytest.approx(400.0 / (1 + 0.6j), rel=1e-4)
+    with pytest.raises(MeasureError):
+        bench.at_frequency(frequency, response, 2e8)
+
+
+def test_feedback_network_known_answer():
+    frequency = sweep(1e3, 1e8, 10)
+    omega = 2j * math.pi * frequency
+    through = 1 / 400.0 + omega * 70e-12
+    total = through + omega * 12e-12
+    rf, cr, shunt = bench.feedback_network(frequency, through, total)
+    assert rf == pytest.approx(400.0, rel=1e-4)
+    assert cr == pytest.approx(70e-12, rel=1e-3)
+    assert shunt == pytest.approx(12e-12, rel=1e-3)
+
+
+def test_feedback_network_with_the_drives_swapped_fails():
+    frequency = sweep(1e3, 1e8, 10)
+    through = -(1 / 400.0 + 2j * math.pi * frequency * 70e-12)
+    with pytest.raises(MeasureError):
+        bench.feedback_network(frequency, through, through)
+
+
+def side(drive, gain, k2, k3):
+    u = gain * drive
+    return 0.7 + u + k2 * u ** 2 + k3 * u ** 3
+
+
+def test_output_stage_known_answer():
+    drive = np.linspace(-0.2, 0.2, 401)
+    outp = side(drive, 2.5, -0.6, 2.0)
+    outn = side(drive, -2.5, -0.6, 2.0)
+    k2, k3, low, high = bench.output_stage(drive, outp, outn)
+    assert k2 == pytest.approx(-0.6, rel=1e-3)
+    assert k3 == pytest.approx(2.0, rel=1e-3)
+
+
+def test_output_limits_are_the_extremes_of_either_side_in_both_orders():
+    drive = np.linspace(-0.5, 0.5, 1001)
+    outp = np.clip(side(drive, 2.5, 0.0, 0.0), 0.05, 1.5)
+    outn = np.clip(side(drive, -2.5, 0.0, 0.0), 0.10, 1.6)
+    for first, second in ((outp, outn), (outn, outp)):
+        _, _, low, high = bench.output_stage(drive, first, second)
+        assert low == pytest.approx(0.05)
+        assert high == pytest.approx(1.6)
+
+
+def test_output_stage_with_sides_moving_together_fails():
+    drive = np.linspace(-0.2, 0.2, 401)
+    outp = side(drive, 2.5, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        bench.output_stage(drive, outp, outp)
+
+
+def switch_record(tau_up, tau_down, step=1e-10, span=2e-6):
+    time = np.arange(0, 3 * span, step)
+    pin = np.where((time >= span) & (time < 2 * span), 1.8, 0.0)
+    current = np.full_like(time, 0.5e-3)
+    up = time >= span
+    current[up] = 0.25e-3 + 0.25e-3 * np.exp(-(time[up] - span) / tau_up)
+    down = time >= 2 * span
+    current[down] = 0.5e-3 - 0.25e-3 * np.exp(-(time[down] - 2 * span) / tau_down)
+    return time, current, pin
+
+
+def test_switch_settling_known_answer_and_worst_in_both_orders():
+    for up, down in ((4e-9, 10e-9), (10e-9, 4e-9)):
+        worst, edges = bench.switch_settling(*switch_record(up, down), 0.9)
+        assert worst == pytest.approx(10e-9, rel=0.03)
+        assert edges[0] == pytest.approx(up, rel=0.03)
+        assert edges[1] == pytest.approx(down, rel=0.03)
+
+
+def test_switch_that_never_settles_fails():
+    time, current, pin = switch_record(4e-9, 10e-9)
+    current = current + np.where(time > 3e-6, 1e-5 * np.sin(2 * math.pi * 1e7 * time), 0.0)
+    with pytest.raises(MeasureError):
+        bench.switch_settling(time, current, pin, 0.9)
+
+
+def test_switch_pin_that_never_moves_fails():
+    time, current, pin = switch_record(4e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        bench.switch_settling(time, current, np.zeros_like(pin), 0.9)
+
+
+def test_element_values_from_the_bench():
+    element = bench.element()
+    assert element["c0_f"] == pytest.approx(831.88e-12)
+    assert element["l0_h"] == pytest.approx(28.2e-6)
+    assert element["r0_ohm"] == pytest.approx(207.0)
+
+
+def test_spice_numbers_and_a_garbled_one():
+    assert bench.spice_number("28.2u") == pytest.approx(28.2e-6)
+    assert bench.spice_number("20meg") == pytest.approx(20e6)
+    assert bench.spice_number("1k") == pytest.approx(1e3)
+    with pytest.raises(MeasureError):
+        bench.spice_number("x12p")
+
+
+def test_missing_device_fails(tmp_path):
+    path = tmp_path / "net.spice"
+    path.write_text(".subckt cmut node vss drive\nc0 node vss 831.88p\n.ends cmut\n")
+    with pytest.raises(MeasureError):
+        bench.subcircuit_values(str(path), "cmut", ["c0", "l0"])
+
+
+def test_fitted_noise_of_white_current_alone():
+    params = {"temp_c": 27.0, "element": {"c0_f": 1e-15, "cwire_f": 0.0, "r0_ohm": 1e-9, "l0_h": 1e-3,
+                                          "c1_f": 1e-18},
+              "ranges": {"b": {"cin_f": 0.0, "cr_f": 0.0, "rf_ohm": 400.0}}}
+    density = bench.fitted_noise(params, "b", 1e6, 0.0, 8e-12)
+    assert density == pytest.approx(8e-12, rel=1e-3)
+    with_voltage = bench.fitted_noise(params, "b", 1e6, 4e-9, 0.0)
+    assert with_voltage == pytest.approx(4e-9 / 400.0, rel=1e-3)
