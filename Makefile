@@ -3,14 +3,15 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 BIN := $(CURDIR)/$(VENV)/bin
 RUN := PATH=$(BIN):$$PATH MPLCONFIGDIR=$(CURDIR)/build/mpl
-ECHO_RUN := build/signoff/sahel_echo.sim.echo/spec/echo/tt
-MODEL_RUN := build/signoff/sahel_echo.sim.model/spec/model/tt
-THD_RUN := build/signoff/sahel_echo.sim.thd/spec/thd/tt
+ECHO_RUN ?= build/signoff/sahel_echo.sim.echo/spec/echo/tt
+SPEC_RUN ?= build/signoff/sahel_echo/spec
+MODEL_RUN ?= build/signoff/sahel_echo.sim.model/spec/model/tt
+THD_RUN ?= build/signoff/sahel_echo.sim.thd/spec/thd/tt
 OVERLOAD_CORNERS := tt ss_cold ff_cold
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/rx_*.py))
 
-.PHONY: test pytest layout layout-plots signoff echo model-thd model-noise overload clean
+.PHONY: test pytest layout layout-plots signoff echo model-thd model-noise overload datasheet-plots clean
 
 test: pytest layout signoff
 
@@ -38,6 +39,10 @@ signoff: $(VENV)/ready layout
 echo: $(VENV)/ready
 	$(RUN) signoff sim signoff/sahel_echo.toml echo --corner tt
 	$(RUN) python scripts/plot_echo.py $(ECHO_RUN) doc/echo_tt.png
+
+# transimpedance and noise curves of the datasheet, from a whole run and the model's noise record
+datasheet-plots: $(VENV)/ready
+	$(RUN) python scripts/plot_datasheet.py $(SPEC_RUN) doc/records/model_noise_tt.csv doc
 
 # long records on the model, with the transistors' figures at tt beside them
 $(MODEL_RUN)/model_params.json: | $(VENV)/ready layout

@@ -80,8 +80,13 @@ the schematic, in the run ``signoff run signoff/sahel_echo.toml`` unless another
      - serious
      - CMFB error amplifier with an NMOS input that works up to vdd, and folding sinks whose fixed part is
        a third of the load, so the cmfb part alone decides (the design note "Common-mode latch at the first operating point").
-     - startup bench at every corner from a supply ramp and from outputs and inputs preset at vdd: 4.8 us
-       worst. The overload at 3 times full scale, 200 kHz, range B is not built yet.
+     - startup bench at every corner from a supply ramp and from outputs and inputs preset at vdd. On the
+       extracted core the ramp case at ss_cold ended in a common-mode limit cycle until the sense bypass
+       diodes in rx_cmfb (the design note "Common-mode loop on the extracted core"). The overload at 3 times full scale,
+       200 kHz, range B (``make overload``, ``signoff sim records/sahel_echo_records.toml overload``, rx_fc
+       and rx_out extracted) recovers to 10 mV 1.68 us (tt), 2.26 us (ss_cold) and 0.56 us (ff_cold) after
+       the burst, final common mode 0.689 to 0.726 V, with no latch (the design note "Overload recovery in
+       range B"). ss_hot and ss_cold_rc_low were not run.
    * - 12
      - Two Vgs per rail in the classic floating-transistor bias need about 1.86 V at ss_cold.
      - serious
@@ -189,6 +194,15 @@ Review of the plan for the second and third releases
      - Severity
      - Fix
      - Test or run
+   * - 22
+     - The planted CMFB fault latches the outputs at a rail, and the startup reading then exited with an
+       error, which signoff takes for a crash and so for no catch.
+     - serious
+     - A latched or unsettled output is a measured result: settle_us is the whole span after the start,
+       with final_cm_v beside it, and only a missing, garbled or too short file is an error.
+     - tests of the startup reading in tests/test_measure.py (a latched record reads 18 and 20 us); the
+       fault cmfb_input_swap on the startup row, which reads 18 us (ramp) and 20 us (preset) at every
+       corner with the outputs at a rail.
    * - 23
      - The first release's 100 um fingers cannot meet the latch-up rules LU.2 and LU.3 of Magic's full
        rules (every diffusion within 15 um of a tap contact).
@@ -198,3 +212,30 @@ Review of the plan for the second and third releases
        layout (the design notes "rx_fc layout" and "rx_out layout").
      - drc of ``signoff run signoff/rx_fc.toml`` and ``signoff run signoff/rx_out.toml``: zero errors
        in the KLayout deck and Magic's full rules.
+   * - 24
+     - Under the swapped range drives, model and transistors take the same swapped network, so model_zt_b
+       cannot show the fault.
+     - serious
+     - The model bench prints the model's own transimpedance of each range at 100 kHz and their ratio,
+       held between 5.72 and 6.32 dB by the row model_range_ratio; a second fault entry with the same
+       patch fails on it.
+     - faults range_drive_swap_echo (echo_tt) and range_drive_swap_model (model_range_ratio); without
+       the fault the ratio is 6.022 to 6.026 dB over the five corners.
+   * - 25
+     - A model linear below its limits gives -300 dBc for the long THD record, and one flat noise density
+       is 16 dB high at 100 kHz and 15 dB low at 20 MHz.
+     - serious
+     - The output stage's second- and third-order terms from a dc sweep of rx_out; noise as en through
+       the node admittance plus Rf and a white current, fitted to .noise at 300 kHz and 10 MHz; each long
+       record prints its anchor beside the transistors.
+     - model bench and ``make model-thd``, ``make model-noise``. The noise record meets .noise within
+       0.2 dB at 3 and 20 MHz and is 1.7 dB low at 100 kHz (flicker). The THD record gives -34.3 dBc at
+       1.0 Vpp against thd_a -46.6 dBc at tt, 12 dB pessimistic and not resolved (the design note "Real-number
+       model of the channel").
+   * - 26
+     - The MIM alone is 0.145 mm2, most of it in blocks that stay schematic, so an area from lvs of the
+       drawn blocks misses over half of the channel.
+     - serious
+     - The datasheet gives each schematic block an estimate from its MIM plates, resistors and transistor
+       fingers, labelled as an estimate, with the routing factor that the two drawn blocks need.
+     - datasheet area table, from ``python3 scripts/area_estimate.py`` and the lvs areas.

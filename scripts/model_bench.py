@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import model  # noqa: E402
-from measure import MeasureError, read_wrdata  # noqa: E402
+from measure import MeasureError, read_wrdata, tone  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VCM = 0.7
@@ -27,6 +27,8 @@ FIT_BAND = (1e3, 100e6)
 NOISE_FIT = (300e3, 10e6)
 NOISE_ANCHORS = (100e3, 3e6, 20e6)
 SIDE_WINDOW = 0.3
+STAGE_FREQUENCY = 3e6
+STAGE_PERIODS = 6
 SWITCH_BAND = 0.01
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -162,7 +164,7 @@ def feedback_network(frequency, through, total):
 
 
 def output_stage(drive, outp, outn, vcm=VCM, window=SIDE_WINDOW):
-    """Normalised second- and third-order terms per side, g(u) = u + k2 u^2 + k3 u^3, and the output limits.
+    """Dc terms per side, g(u) = u + k2 u^2 + k3 u^3, and the output limits, from a swept drive.
 
     Each side is fitted by a cubic in the drive where both sides stay within the window of vcm.
     """
@@ -194,6 +196,36 @@ def quiet_level(current, start, stop):
     if length < 50 or last <= first:
         raise MeasureError("a span between edges of the range pin is too short")
     return float(np.mean(current[first:last])), first
+
+
+def stage_distortion(time, outp, outn, frequency, start, stop, vcm=VCM):
+    """k2 and k3 per side, g(u) = u + k2 u^2 + k3 u^3, from the harmonics of a sine through the stage.
+
+    With c_n the complex amplitudes (measure.tone), k3 = 16 Re(c3/c1^3) from vod and
+    k2 = 8 Re(c2/c1^2) from the second harmonic of the output common mode against vod's c1,
+    each with c1 taken back to the amplitude before the cubic's own share of the fundamental.
+    Returns k2, k3 and the differential swing peak to peak.
+    """
+    time = np.asarray(time, dtype=float)
+    outp = np.asarray(outp, dtype=float)
+    outn = np.asarray(outn, dtype=float)
+    if not (time.shape == outp.shape == outn.shape):
+        raise MeasureError("time, outp and outn differ in length")
+    vod = outp - outn
+    common = 0.5 * (outp + outn) - vcm
+    first = tone(time, vod, frequency, start, stop)
+    if abs(first) == 0:
+        raise MeasureError("the stage gives no output at the drive frequency")
+    third = tone(time, vod, 3 * frequency, start, stop)
+    second = tone(time, common, 2 * frequency, start, stop)
+    measured = 0.5 * abs(first)
+    amplitude = measured
+    for _ in range(20):
+        # the cubic also moves the fundamental, by 3/4 k3 u^3 per side
+        k3 = 16 * (third / first ** 3).real * (measured / amplitude) ** 3
+        amplitude = measured / (1 + 0.75 * k3 * amplitude ** 2)
+    k2 = 8 * (second / first ** 2).real * (measured / amplitude) ** 2
+    return float(k2), float(k3), 2 * abs(first)
 
 
 def switch_settling(time, current, pin, threshold, band=SWITCH_BAND):
@@ -278,10 +310,17 @@ def main():
     tau, edges = switch_settling(switch["time"], switch["through"], switch["pin"], vdd / 2)
     params["tau_range_s"] = tau
 
-    # output stage into the range A network's resistance
-    run_deck("model_output", folder, dict(tokens, **{"$RLOAD": f"{params['ranges']['a']['rf_ohm']:.6g}"}))
+    # output stage into the range A network: limits from the dc sweep, k2 and k3 at 3 MHz, where the
+    # miller branches close the stage's own loop as they do in the channel
+    network_a = params["ranges"]["a"]
+    run_deck("model_output", folder, dict(tokens, **{"$RLOAD": f"{network_a['rf_ohm']:.6g}",
+                                                     "$CLOAD": f"{network_a['cr_f']:.6g}"}))
     output = read_wrdata(os.path.join(folder, "output.txt"), ["drive", "outp", "outn"])
-    k2, k3, low, high = output_stage(output["drive"], output["outp"], output["outn"])
+    k2_dc, k3_dc, low, high = output_stage(output["drive"], output["outp"], output["outn"])
+    sine = read_wrdata(os.path.join(folder, "distortion.txt"), ["outp", "outn"])
+    stop = sine["time"][-1]
+    k2, k3, swing = stage_distortion(sine["time"], sine["outp"], sine["outn"], STAGE_FREQUENCY,
+                                     stop - STAGE_PERIODS / STAGE_FREQUENCY, stop)
     params.update({"k2_per_v": k2, "k3_per_v2": k3, "out_min_v": low, "out_max_v": high})
 
     # the amplifier in place, its gate current, the transistors' transimpedance and the noise
@@ -337,6 +376,9 @@ def main():
         figure(f"cin_{scope}_pf", entry["cin_f"] * 1e12)
     figure("k2_per_v", params["k2_per_v"])
     figure("k3_per_v2", params["k3_per_v2"])
+    figure("stage_vpp_v", swing)
+    figure("k2_dc_per_v", k2_dc)
+    figure("k3_dc_per_v2", k3_dc)
     figure("out_min_v", params["out_min_v"])
     figure("out_max_v", params["out_max_v"])
     for number, value in enumerate(edges):

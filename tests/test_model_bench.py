@@ -160,3 +160,34 @@ def test_fitted_noise_of_white_current_alone():
     assert density == pytest.approx(8e-12, rel=1e-3)
     with_voltage = bench.fitted_noise(params, "b", 1e6, 4e-9, 0.0)
     assert with_voltage == pytest.approx(4e-9 / 400.0, rel=1e-3)
+
+
+def stage_record(k2, k3, amplitude=0.25, frequency=3e6, phase=0.7):
+    time = np.arange(0, 2e-6, 1e-10)
+    u = amplitude * np.sin(2 * math.pi * frequency * time + phase)
+    return time, side(u, 1.0, k2, k3), side(-u, 1.0, k2, k3)
+
+
+def test_stage_distortion_known_answer_and_signs():
+    for k2, k3 in ((0.05, 0.2), (-0.05, -0.2), (0.1, -0.4)):
+        time, outp, outn = stage_record(k2, k3)
+        found_k2, found_k3, swing = bench.stage_distortion(time, outp, outn, 3e6, 0.0, 2e-6)
+        assert found_k2 == pytest.approx(k2, rel=0.05)
+        assert found_k3 == pytest.approx(k3, rel=0.05)
+        assert swing == pytest.approx(1.0, rel=0.05)
+
+
+def test_stage_distortion_with_sides_swapped_flips_k3_only():
+    time, outp, outn = stage_record(0.05, 0.2)
+    k2, k3, _ = bench.stage_distortion(time, outn, outp, 3e6, 0.0, 2e-6)
+    assert k2 == pytest.approx(0.05, rel=0.02)
+    assert k3 == pytest.approx(0.2, rel=0.05)
+
+
+def test_stage_distortion_of_a_silent_stage_fails():
+    time = np.arange(0, 2e-6, 1e-10)
+    flat = np.full_like(time, 0.7)
+    with pytest.raises(MeasureError):
+        bench.stage_distortion(time, flat, flat, 3e6, 0.0, 2e-6)
+    with pytest.raises(MeasureError):
+        bench.stage_distortion(time, flat, flat[:-1], 3e6, 0.0, 2e-6)

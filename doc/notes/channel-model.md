@@ -9,7 +9,7 @@ The model bench (`signoff sim signoff/sahel_echo.toml model`, scripts/model_benc
 | Deck | What it gives |
 |---|---|
 | benches/model_range.sp | rx_range alone: Rf at 1 kHz and Cr at 1 MHz from the current through the network with outn driven, the shunt capacitance on inp from the drive at inp, and the range-change time constant from the settling of the network current after a step of the range pin |
-| benches/model_output.sp | rx_out with rx_bias, op and on moved apart about the drive that leaves no output current at 0.7 V, into the range A Rf per side: k2 and k3 from a cubic fit of each side within 0.3 V of 0.7 V, and the output limits from the ends of the sweep |
+| benches/model_output.sp | rx_out with rx_bias, op and on moved apart about the drive that leaves no output current at 0.7 V, into the range A network per side: the output limits from the ends of a dc sweep, then k2 and k3 from the harmonics of a 3 MHz current driven into op and on, as the folded cascode drives them |
 | benches/model_channel.sp | the channel with its pair gates driven apart and the summing nodes held at ac ground by 1 F, so the outputs see the range network and the element but nothing is fed back: the loaded gain, fitted by A0, GBP and p2 from 1 kHz to 100 MHz (least squares in log magnitude and phase), and the pair's gate capacitance. The same deck then gives the transistors' closed-loop transimpedance with the current into inp, and the range B .noise spectrum |
 
 en and in are solved from the .noise densities at 300 kHz and 10 MHz. The closed-loop transimpedance never enters the parameters.
@@ -34,4 +34,6 @@ The fitted noise meets .noise within 0.5 dB at 3 and 20 MHz. At 100 kHz it is 1.
 
 ## Distortion
 
-At 1.0 Vpp and 3 MHz in range A the model gives −34.3 dBc at tt, against thd_a −46.6 dBc from the transistors (`make model-thd`, the record "Channel model distortion against output amplitude"). The model is 12 dB pessimistic. k3 is 1.93 /V² at tt from the dc sweep, which alone gives about −30 dBc per side before the loop. A transient of rx_out alone at 3 MHz, driven by currents into op and on through 10 H feeds with the range A network as load, gave an effective third-order term of about 1.4 /V² at 0.33 Vpp, so the output stage's own local feedback at 3 MHz does not account for the gap. That transient was run once at tt and its record drifted with the feed inductors, so it is not a figure. The gap is left open: the model's THD record is an upper bound on the transistors' distortion, not an estimate of it.
+The output stage's terms are taken at 3 MHz, with the stage driven by currents into op and on through 100 kΩ feeds whose dc current is carried by sources, so that the Miller branches close the stage's own loop as they do in the channel. A dc sweep of the same stage gives k3 = 1.93 /V² and k2 = −0.62 /V at tt, because at dc the Miller branches are open. At 3 MHz the stage gives k3 = 0.15 /V² and k2 = −0.05 /V at 0.98 Vpp. The sine is raised over its first microsecond, because a sine that starts at full amplitude leaves a charge on op and on that the feeds take microseconds to remove, and an offset of 0.1 to 0.3 V in the differential output then spoils the harmonics.
+
+With the dc terms the model gave −34.3 dBc at 1.0 Vpp and 3 MHz in range A, 12 dB worse than thd_a. With the 3 MHz terms it gives −53.7 dBc against thd_a −46.6 dBc at tt (`make model-thd`, the record "Channel model distortion against output amplitude"), 7 dB better than the transistors. The model leaves out the input pair and the input common mode. With the element on inp alone the input common mode moves by ±60 to 70 mV at 3 MHz, and the error voltage at the pair is tens of millivolts, so the rest of the distortion is expected there, but that was not run. The model's THD record is therefore a lower bound on the transistors' distortion, not an estimate of it.
