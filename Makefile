@@ -4,7 +4,8 @@ VENV := build/venv
 BIN := $(CURDIR)/$(VENV)/bin
 RUN := PATH=$(BIN):$$PATH MPLCONFIGDIR=$(CURDIR)/build/mpl
 ECHO_RUN ?= build/signoff/sahel_echo.sim.echo/spec/echo/tt
-SPEC_RUN ?= build/signoff/sahel_echo/spec
+AC_RUN ?= build/signoff/sahel_echo.sim.ac/spec/ac/tt
+NOISE_RUN ?= build/signoff/sahel_echo.sim.noise/spec/noise/tt
 MODEL_RUN ?= build/signoff/sahel_echo.sim.model/spec/model/tt
 THD_RUN ?= build/signoff/sahel_echo.sim.thd/spec/thd/tt
 OVERLOAD_CORNERS := tt ss_cold ff_cold
@@ -40,9 +41,9 @@ echo: $(VENV)/ready
 	$(RUN) signoff sim signoff/sahel_echo.toml echo --corner tt
 	$(RUN) python scripts/plot_echo.py $(ECHO_RUN) doc/echo_tt.png
 
-# transimpedance and noise curves of the datasheet, from a whole run and the model's noise record
+# transimpedance and noise curves of the datasheet, from the runs at tt and the model's noise record
 datasheet-plots: $(VENV)/ready
-	$(RUN) python scripts/plot_datasheet.py $(SPEC_RUN) doc/records/model_noise_tt.csv doc
+	$(RUN) python scripts/plot_datasheet.py $(AC_RUN) $(NOISE_RUN) $(MODEL_RUN) doc/records/model_noise_tt.csv doc
 
 # long records on the model, with the transistors' figures at tt beside them
 $(MODEL_RUN)/model_params.json: | $(VENV)/ready layout

@@ -84,9 +84,9 @@ the schematic, in the run ``signoff run signoff/sahel_echo.toml`` unless another
        extracted core the ramp case at ss_cold ended in a common-mode limit cycle until the sense bypass
        diodes in rx_cmfb (the design note "Common-mode loop on the extracted core"). The overload at 3 times full scale,
        200 kHz, range B (``make overload``, ``signoff sim records/sahel_echo_records.toml overload``, rx_fc
-       and rx_out extracted) recovers to 10 mV 1.68 us (tt), 2.26 us (ss_cold) and 0.56 us (ff_cold) after
-       the burst, final common mode 0.689 to 0.726 V, with no latch (the design note "Overload recovery in
-       range B"). ss_hot and ss_cold_rc_low were not run.
+       and rx_out extracted, with the sense bypass) recovers to 10 mV 1.66 us (tt), 2.09 us (ss_cold) and
+       0.56 us (ff_cold) after the burst, final common mode 0.689 to 0.726 V, with no latch (the design
+       note "Overload recovery in range B"). ss_hot and ss_cold_rc_low were not run.
    * - 12
      - Two Vgs per rail in the classic floating-transistor bias need about 1.86 V at ss_cold.
      - serious

@@ -25,6 +25,7 @@ module rx_channel #(
   parameter real k2_per_v = 0.0,
   parameter real k3_per_v2 = 0.0,
   parameter real tau_range_s = 0.0,
+  parameter real w_limit_v = 0.0,
   parameter integer noise = 0,
   parameter real en_v_rthz = 0.0,
   parameter real in_a_rthz = 0.0,
@@ -42,8 +43,8 @@ module rx_channel #(
   localparam real c_element = c0_f + cwire_f;
   localparam real noise_scale = 1.0 / $sqrt(2.0 * dt_s);
 
-  // anti-windup: the linear states stop at twice the widest differential swing
-  localparam real w_limit = 2.0 * (out_max_v - out_min_v);
+  // anti-windup: the linear states stop at twice the output range, or short of the stage's fold
+  localparam real w_limit = w_limit_v;
 
   // circuit state
   real v = 0.0;
@@ -72,7 +73,7 @@ module rx_channel #(
     if (!(dt_s > 0 && vcm_v > 0 && c0_f > 0 && cwire_f > 0 && r0_ohm > 0 && l0_h > 0 && c1_f > 0 &&
           a0_a > 0 && gbp_a_hz > 0 && p2_a_hz > 0 && rf_a_ohm > 0 && cr_a_f > 0 && cin_a_f > 0 &&
           a0_b > 0 && gbp_b_hz > 0 && p2_b_hz > 0 && rf_b_ohm > 0 && cr_b_f > 0 && cin_b_f > 0 &&
-          tau_range_s > 0 && out_min_v < vcm_v && vcm_v < out_max_v))
+          tau_range_s > 0 && w_limit_v > 0 && out_min_v < vcm_v && vcm_v < out_max_v))
       $fatal(1, "rx_channel: a parameter is missing or out of range");
     outp = vcm_v;
     outn = vcm_v;

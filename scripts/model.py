@@ -118,16 +118,27 @@ def load_parameters(path):
     if not data["out_min_v"] < data["vcm_v"] < data["out_max_v"]:
         raise ModelError(f"{path}: vcm_v is not between out_min_v and out_max_v")
 
-    # the output stage must rise over the whole swing, or the loop would latch on the fold
-    reach = data["out_max_v"] - data["out_min_v"]
-    k2, k3 = data["k2_per_v"], data["k3_per_v2"]
-    points = [-reach, reach]
-    if k3 != 0 and abs(k2 / (3 * k3)) < reach:
-        points.append(-k2 / (3 * k3))
-    if min(1 + 2 * k2 * u + 3 * k3 * u * u for u in points) <= 0:
+    # the output stage must rise until both sides can reach their limits, or the loop would latch on the fold
+    swing = max(data["out_max_v"] - data["vcm_v"], data["vcm_v"] - data["out_min_v"])
+    if fold_point(data) <= swing:
         raise ModelError(f"{path}: k2_per_v and k3_per_v2 make the output stage fold back within "
-                         f"+-{reach:g} V")
+                         f"+-{swing:g} V")
     return data
+
+
+def fold_point(params):
+    """Smallest |u| at which either side's slope 1 +- 2 k2 u + 3 k3 u^2 reaches zero (inf if never)."""
+    k2, k3 = params["k2_per_v"], params["k3_per_v2"]
+    roots = []
+    for sign in (1.0, -1.0):
+        roots += [root.real for root in np.roots([3 * k3, 2 * sign * k2, 1.0])
+                  if abs(root.imag) < 1e-12 and root.real > 0] if (k3 or k2) else []
+    return min(roots) if roots else math.inf
+
+
+def windup_limit(params):
+    """Differential limit of the linear states: twice the whole output range, or the fold if nearer."""
+    return 2 * min(params["out_max_v"] - params["out_min_v"], 0.99 * fold_point(params))
 
 
 def _range(params, name):
@@ -260,6 +271,7 @@ def model_values(params, noise=False, seed=1, overrides=None):
         values[f"cin_{name}_f"] = _cin(params, name)
     for key in ("out_min_v", "out_max_v", "k2_per_v", "k3_per_v2", "tau_range_s", "en_v_rthz", "in_a_rthz"):
         values[key] = params[key]
+    values["w_limit_v"] = windup_limit(params)
     values["motional_v_rthz"] = math.sqrt(2 * 4 * BOLTZMANN * _kelvin(params) * element["r0_ohm"])
     values["noise"] = 1 if noise else 0
     values["seed"] = int(seed)

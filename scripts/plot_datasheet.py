@@ -1,9 +1,9 @@
-"""Plot the datasheet's transimpedance and noise curves from one signoff run.
+"""Plot the datasheet's transimpedance and noise curves from the runs at tt.
 
-usage: plot_datasheet.py SPEC_FOLDER MODEL_NOISE_CSV OUTPUT_FOLDER
+usage: plot_datasheet.py AC_RUN NOISE_RUN MODEL_RUN MODEL_NOISE_CSV OUTPUT_FOLDER
 
-SPEC_FOLDER is the spec/ folder of a run of signoff/sahel_echo.toml (its ac, noise and model runs at
-tt are read); MODEL_NOISE_CSV is the record of `make model-noise`.
+The three runs are the tt folders of the ac, noise and model benches of signoff/sahel_echo.toml;
+MODEL_NOISE_CSV is the record of `make model-noise`.
 """
 
 import csv
@@ -37,10 +37,10 @@ def read_csv_columns(path, columns):
         raise MeasureError(f"{path}: {error}") from error
 
 
-def transimpedance(spec, params, path):
+def transimpedance(run, params, path):
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=80)
     for scope, color in (("a", "C0"), ("b", "C1")):
-        data = read_wrdata(os.path.join(spec, "ac", "tt", f"ac_{scope}.txt"), ["zt"])
+        data = read_wrdata(os.path.join(run, f"ac_{scope}.txt"), ["zt"])
         frequency = data["frequency"]
         shown = frequency <= 50e6
         axis.semilogx(frequency[shown], 20 * np.log10(np.abs(data["zt"][shown])), color=color,
@@ -56,8 +56,8 @@ def transimpedance(spec, params, path):
     figure.savefig(path)
 
 
-def noise(spec, params, record, path):
-    data = read_wrdata(os.path.join(spec, "noise", "tt", "noise_b.txt"), ["inoise_spectrum"])
+def noise(run, params, record, path):
+    data = read_wrdata(os.path.join(run, "noise_b.txt"), ["inoise_spectrum"])
     points = read_csv_columns(record, ["frequency_hz", "model_pa_rthz"])
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=80)
     axis.loglog(data["frequency"], np.abs(data["inoise_spectrum"]) * 1e12, color="C0", label=".noise, transistors")
@@ -75,14 +75,14 @@ def noise(spec, params, record, path):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 6:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    spec, record, out = argv[1:]
+    ac_run, noise_run, model_run, record, out = argv[1:]
     try:
-        params = model.load_parameters(os.path.join(spec, "model", "tt", "model_params.json"))
-        transimpedance(spec, params, os.path.join(out, "zt_frequency.png"))
-        noise(spec, params, record, os.path.join(out, "noise_spectrum.png"))
+        params = model.load_parameters(os.path.join(model_run, "model_params.json"))
+        transimpedance(ac_run, params, os.path.join(out, "zt_frequency.png"))
+        noise(noise_run, params, record, os.path.join(out, "noise_spectrum.png"))
     except (MeasureError, model.ModelError) as error:
         print(f"plot_datasheet.py: {error}", file=sys.stderr)
         return 1

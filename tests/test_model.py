@@ -7,6 +7,8 @@ import sys
 import numpy as np
 import pytest
 
+import model
+
 from model import (ModelError, fit_noise, load_parameters, noise_formula, noise_spectrum, simulate, zt_analytic,
                    zt_model)
 
@@ -156,3 +158,14 @@ def test_model_refuses_a_bad_parameter(params, tmp_path):
     # the model's own check, reached past the file check by an override
     with pytest.raises(ModelError, match="rx_channel: a parameter is missing or out of range"):
         simulate(params, "a", str(tmp_path), stop_s=10e-9, overrides={"c1_f": 0.0})
+
+
+def test_a_fold_beyond_the_output_range_stops_the_linear_states_short_of_it(tmp_path):
+    # k2 and k3 of a compressive stage whose slope reaches zero near 1.80 V, past the 1.13 V swing
+    data = write_changed(tmp_path, lambda data: data.update(k2_per_v=-0.127, k3_per_v2=-0.0556,
+                                                             out_min_v=0.0008, out_max_v=1.8268))
+    params = load_parameters(data)
+    fold = model.fold_point(params)
+    assert fold == pytest.approx(1.8028, rel=1e-3)
+    assert model.windup_limit(params) == pytest.approx(2 * 0.99 * fold, rel=1e-6)
+    assert model.fold_point({"k2_per_v": 0.0, "k3_per_v2": 0.1}) == math.inf

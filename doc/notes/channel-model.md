@@ -16,11 +16,13 @@ en and in are solved from the .noise densities at 300 kHz and 10 MHz. The closed
 
 The loaded gain is not a two-pole response. Between 1 and 10 MHz its phase stays near −82° while |A|·f rises from 74 to 92 MHz, and above 20 MHz the phase falls faster than one pole allows. The best two-pole fit over 1 kHz to 100 MHz is out by up to 4.8 dB and 42° at its worst point (fit_b_worst_db and fit_b_worst_deg, printed at each corner), and it puts GBP at 91 to 97 MHz and p2 at 70 to 88 MHz at tt. At 3 MHz the fit is close, and the model meets the transistors there within 0.3 dB at every corner. Near the closed-loop bandwidth it is not: at tt the model's transimpedance is up to about 2 dB above the transistors' near 8 MHz (the datasheet's transimpedance plot). A fit over 1 kHz to 20 or 30 MHz drives p2 to infinity, because the measured phase there leads a single pole.
 
+At ff_cold the stage's terms at 3 MHz are both negative (k2 = −0.13 /V, k3 = −0.056 /V²), and the stage's slope would reach zero at 1.80 V per side, beyond the 1.13 V that the outputs can swing. The model stops its linear states just short of that point, so that it cannot latch on the fold.
+
 The summing-node shunt is 41 pF in range A and 15 pF in range B. Most of range A's is the gate of the 14.4 mm switch, whose gate is at ac ground, and its junctions, which range B leaves on inp alone.
 
 ## Against the transistors
 
-From `signoff sim signoff/sahel_echo.toml model`, rx_fc and rx_out extracted:
+From `signoff sim signoff/sahel_echo.toml model`, rx_fc and rx_out extracted, with the sense bypass in rx_cmfb:
 
 | Corner | zt_b_delta_db | Transistors, range B at 3 MHz | zt_ratio_db | en | in |
 |---|---|---|---|---|---|
@@ -30,7 +32,7 @@ From `signoff sim signoff/sahel_echo.toml model`, rx_fc and rx_out extracted:
 | ff_cold | −0.10 dB | 371.6 Ω | 6.025 dB | 3.96 nV/√Hz | 20.0 pA/√Hz |
 | ss_cold_rc_low | −0.07 dB | 373.9 Ω | 6.022 dB | 3.86 nV/√Hz | 19.2 pA/√Hz |
 
-The fitted noise meets .noise within 0.5 dB at 3 and 20 MHz. At 100 kHz it is 1.6 to 1.9 dB low (20.9 against 25.0 pA/√Hz at tt), because the transistors' density turns up below 250 kHz with flicker noise that a white current does not hold.
+The fitted noise meets .noise within 0.5 dB at 3 and 20 MHz at every corner. At 100 kHz it is 1.2 to 1.9 dB low (20.8 against 25.0 pA/√Hz at tt), because the transistors' density turns up below 250 kHz with flicker noise that a white current does not hold. The model's time-domain record at tt (`make model-noise`, the record "Channel model input-referred noise") gives 20.5, 88.7 and 483 pA/√Hz at 0.1, 3 and 20 MHz against .noise 25.0, 91.1 and 480.
 
 ## Distortion
 

@@ -4,9 +4,9 @@ A high input common mode can turn the PMOS input pair off, and the common-mode l
 
 Recovery is counted from the end of the burst until both outputs stay within 10 mV of their final values, which are their means over the last 1 µs. An output still leaving that band in the last 1 µs, or a final common mode more than 50 mV from vcm, counts as not recovered, and the recovery time is then the whole 28 µs after the burst.
 
-## Results
+## Before the sense bypass
 
-Each corner was run with `signoff sim records/sahel_echo_records.toml overload --corner CORNER`, with rx_fc and rx_out extracted and the other blocks schematic. ss_hot and ss_cold_rc_low were not run.
+Each corner was first run, before the sense bypass was added to rx_cmfb, with `signoff sim records/sahel_echo_records.toml overload --corner CORNER`, with rx_fc and rx_out extracted and the other blocks schematic. ss_hot and ss_cold_rc_low were not run.
 
 | Figure | tt | ss_cold | ff_cold |
 |---|---|---|---|
@@ -21,6 +21,21 @@ Each corner was run with `signoff sim records/sahel_echo_records.toml overload -
 The channel recovers at the three corners run, and the common-mode loop does not latch. At tt and ss_cold the outputs clip at both rails during the burst, and the input common mode rises above vdd, so the input pair is cut off for part of each cycle. The common-mode loop still returns both outputs to their levels from before the burst. At ff_cold the outputs stay off the rails (0.06 to 1.40 V).
 
 Note that the ideal source has no compliance limit, and nothing in the channel or the bench clamps the summing nodes, so they go beyond the supplies during the burst (inp reaches 2.01 V at tt and ranges from −0.25 to 2.41 V at ss_cold).
+
+## With the sense bypass
+
+The sense bypass in rx_cmfb (the design note "Common-mode loop on the extracted core") conducts on excursions like these, so the run was made again with it, with `signoff sim records/sahel_echo_records.toml overload --corner CORNER`:
+
+| Figure | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| Peak differential output during the burst | 1.50 V | 1.48 V | 1.27 V |
+| Highest output during the burst | 1.68 V | 1.62 V | 1.43 V |
+| Peak input common mode | 1.57 V | 1.65 V | 1.38 V |
+| Recovered | yes | yes | yes |
+| Recovery after the burst | 1.66 µs | 2.09 µs | 0.56 µs |
+| Final output common mode | 0.698 V | 0.689 V | 0.726 V |
+
+The bypass pulls the sense midpoint after the outputs during the burst, so the common-mode loop holds the input common mode 0.27 to 0.29 V lower at tt and ss_cold, and the recovery is a little shorter. At ff_cold, where the outputs stay off the rails, the figures hardly move.
 
 ## Running
 
