@@ -19,30 +19,30 @@ sahel-echo is a fully differential transimpedance receiver for one element of a 
   ibias ──► rx_bias ──► vbp, vbpc, vbnc, vbn for rx_fc, rx_out and rx_cmfb
 ```
 
-Only SIGNOFF PASS from `signoff run signoff/sahel_echo.toml` is signed off. The present state is SIGNOFF OPEN: every failing item stands in signoff/pending. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its limit, typical and worst figure, the idle power at each corner, the areas, the real-number model and the curves.
+Only SIGNOFF PASS from `signoff run signoff/sahel_echo.toml` is signed off. The present state is SIGNOFF PASS for the channel and for each drawn block (`.ci/run` of 2026-12-25 on a clean clone). signoff/pending still lists a stretch row and two items outside the locked corners and rows, which gate nothing. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its limit, typical and worst figure, the idle power at each corner, the areas, the real-number model and the curves.
 
 ## Results
 
-rx_fc and rx_out are drawn (layout/), and every bench simulates them as extracted by Magic (capacitance only) with rx_bias, rx_cmfb and rx_range as schematics with estimated wire loads and MIM bottom plates. The figures below come from `signoff run signoff/sahel_echo.toml` of 2026-12-25 on a clean clone, made before the sense bypass was added to rx_cmfb, over the five corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, res and cap high), ss_hot (1.62 V, 85 °C, high), ff_cold (1.98 V, 0 °C, low) and ss_cold_rc_low (1.62 V, 0 °C, low). The startup figures are from `signoff sim signoff/sahel_echo.toml startup --corner CORNER` with the bypass, at each corner. With the bypass, ac and noise at tt and loop and thd at ss_cold_rc_low were run again and gave the same figures.
+rx_fc and rx_out are drawn (layout/), and every bench simulates them as extracted by Magic (capacitance only) with rx_bias, rx_cmfb and rx_range as schematics with estimated wire loads and MIM bottom plates. The figures below come from `signoff run signoff/sahel_echo.toml` within `.ci/run` of 2026-12-25 on a clean clone, over the five corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, res and cap high), ss_hot (1.62 V, 85 °C, high), ff_cold (1.98 V, 0 °C, low) and ss_cold_rc_low (1.62 V, 0 °C, low).
 
 | Row | Limit | tt | Worst (corner) | Met |
 |---|---|---|---|---|
 | Range A bandwidth, bw_a | ≥ 5 MHz | 8.50 MHz | 6.64 MHz (ss_hot) | yes |
 | Range B bandwidth, bw_b | ≥ 4 MHz | 6.51 MHz | 5.08 MHz (ss_hot) | yes |
 | Range B input noise at 3 MHz, noise_b | ≤ 150 pA/√Hz | 91.1 pA/√Hz | 107.5 pA/√Hz (ss_hot) | yes, stretch row at 100 missed |
-| Differential margin, pm_dm_a / pm_dm_b | ≥ 50° | 72.9° / 71.2° | 54.0° / 55.3° (ss_cold_rc_low) | yes |
-| Common-mode margin, pm_cm_a / pm_cm_b | ≥ 50° | 68.1° / 72.9° | 51.2° / 62.8° (ss_cold_rc_low) | yes |
+| Differential margin, pm_dm_a / pm_dm_b | ≥ 50° | 72.9° / 71.2° | 53.9° / 55.3° (ss_cold_rc_low) | yes |
+| Common-mode margin, pm_cm_a / pm_cm_b | ≥ 50° | 68.3° / 73.1° | 51.2° / 62.9° (ss_cold_rc_low) | yes |
 | Range A THD, 3 MHz, 1.0 Vpp, thd_a | ≤ −45 dBc | −46.6 dBc | −45.8 dBc (ss_cold_rc_low) | yes |
-| Output common-mode error, 30 samples, mc_vocm | ±50 mV | | −24.8 to +22.3 mV (ss_cold) | yes |
+| Output common-mode error, 30 samples, mc_vocm | ±50 mV | | −31.6 to +11.6 mV (ss_cold) | yes |
 | Output offset, 30 samples, mc_vod | ±10 mV | | −0.96 to +1.57 mV (ss_cold) | yes |
 | Supply power, power | ≤ 28 mW | 16.4 mW | (tt only) | yes |
 | Pulse-echo error at tt, echo_tt | ±1.5 dB | +0.33 dB (A), +0.32 dB (B) | | yes |
 | Pulse-echo error, echo | ±3 dB | +0.33 dB | +1.16 dB (ss_hot, A), −0.79 dB (ff_cold, A) | yes |
-| Settling after start, startup | ≤ 10 µs | 4.0 µs (ramp), 2.6 µs (preset) | 6.0 µs (ff_cold, ramp) | yes |
+| Settling after start, startup | ≤ 10 µs | 2.6 µs (ramp), 4.0 µs (preset) | 6.0 µs (ff_cold, preset) | yes |
 | Model against transistors, model_zt_b | ±1 dB | −0.00 dB | +0.29 dB (ss_hot) | yes |
 | Model's range ratio, model_range_ratio | 5.72 to 6.32 dB | 6.03 dB | 6.02 dB (ss_cold_rc_low) | yes |
 
-Before the sense bypass, the ramp case at ss_cold ended in a rail-to-rail common-mode limit cycle and read 18 µs, the whole span after the start (the design note "Common-mode loop on the extracted core"). The three planted faults, the range switch's gate drives swapped (caught by echo_tt and by model_range_ratio), the CMFB error amplifier's inputs swapped (startup) and a pair finger on the wrong drain in rx_fc (lvs of signoff/rx_fc.toml), are [[fault]] entries of the configurations.
+Before the sense bypass in rx_cmfb, the ramp case at ss_cold ended in a rail-to-rail common-mode limit cycle and read 18 µs, the whole span after the start (the design note "Common-mode loop on the extracted core"). mc_vocm moved from −24.8 to +22.3 mV before the bypass to −31.6 to +11.6 mV with it. The bypass diodes carry no current at the working point, so the move is taken to come from the mismatch that the added devices change in every sample, but that was not checked. The three planted faults, the range switch's gate drives swapped (caught by echo_tt and by model_range_ratio), the CMFB error amplifier's inputs swapped (startup) and a pair finger on the wrong drain in rx_fc (lvs of signoff/rx_fc.toml), are [[fault]] entries of the configurations.
 
 rx_fc (22254 µm²) and rx_out (48920 µm²) pass `signoff run signoff/rx_fc.toml` and `signoff run signoff/rx_out.toml` with zero DRC errors in the KLayout deck and Magic's full rules and an LVS match. Their layouts, from `make layout-plots`:
 
@@ -63,7 +63,7 @@ rx_fc (22254 µm²) and rx_out (48920 µm²) pass `signoff run signoff/rx_fc.tom
 
 The long records use runs that are already in build/ when they are there, so after a design change the run folders named in the Makefile are removed first.
 
-The project needs `signoff` (the sign-off command, with `signoff help`), ngspice 45, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, Icarus Verilog 13 for the model, a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and Python 3 with venv. The Makefile installs numpy, pytest and matplotlib from PyPI into build/venv. `.ci/run` checks for these, prints signoff/pending and calls `make test`. On 8 cores the channel's spec check alone takes 46 minutes and its three faults about 20 more (`signoff run signoff/sahel_echo.toml`, 2026-12-25), over the 30-minute aim, because each extracted channel holds about 2,200 transistor fingers and needs about 2 GB in ngspice.
+The project needs `signoff` (the sign-off command, with `signoff help`), ngspice 45, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, Icarus Verilog 13 for the model, a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and Python 3 with venv. The Makefile installs numpy, pytest and matplotlib from PyPI into build/venv. `.ci/run` checks for these, prints signoff/pending and calls `make test`. The whole CI run on a clean clone took 61 minutes on 8 cores (`.ci/run`, 2026-12-25), of which the channel's spec check took 38 minutes and its three faults 19, over the 30-minute aim, because each extracted channel holds about 2,200 transistor fingers and needs about 2 GB in ngspice.
 
 While designing, one bench at one corner runs with `signoff sim signoff/sahel_echo.toml BENCH --corner tt` (add `--schematic` to simulate the drawn blocks from their schematics), and all five corners of one bench with `signoff sim signoff/sahel_echo.toml BENCH`. `signoff extract signoff/rx_fc.toml rx_fc` extracts one drawn block and matches it in seconds.
 

@@ -28,38 +28,38 @@ The five corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, res and cap hig
 
 ## Performance
 
-The table is printed by `python3 scripts/datasheet_rows.py build/signoff/sahel_echo/spec/values.csv signoff/sahel_echo.limits.toml signoff/sahel_echo.toml` from the run `signoff run signoff/sahel_echo.toml` of 2026-12-25 on a clean clone of the project, made before the sense bypass was added to rx_cmfb. The startup row is the one line set by hand, from `signoff sim signoff/sahel_echo.toml startup --corner CORNER` with the bypass at each corner. With the bypass, ac and noise at tt and loop and thd at ss_cold_rc_low were run again and gave the same figures. "Extracted" means rx_fc and rx_out extracted and the other blocks schematic. The worst figure is the one nearest its limit over the five corners, or over the 30 mismatch samples at ss_cold, and the rows with a single corner hold only there.
+The table is printed by `python3 scripts/datasheet_rows.py build/signoff/sahel_echo/spec/values.csv signoff/sahel_echo.limits.toml signoff/sahel_echo.toml` from the run `signoff run signoff/sahel_echo.toml` within `.ci/run` of 2026-12-25 on a clean clone of the project. "Extracted" means rx_fc and rx_out extracted and the other blocks schematic. The worst figure is the one nearest its limit over the five corners, or over the 30 mismatch samples at ss_cold, and the rows with a single corner hold only there.
 
 | Row | Limit | tt | Worst (where) | Met | Source | Bench |
 |---|---|---|---|---|---|---|
-| bw_a | ≥ 5 MHz | 8.495 MHz | 6.638 MHz (ss_hot) | yes | extracted | ac |
+| bw_a | ≥ 5 MHz | 8.496 MHz | 6.638 MHz (ss_hot) | yes | extracted | ac |
 | bw_b | ≥ 4 MHz | 6.512 MHz | 5.079 MHz (ss_hot) | yes | extracted | ac |
 | bw_b_stretch | ≥ 5 MHz | 6.512 MHz | 5.079 MHz (ss_hot) | yes (stretch) | extracted | ac |
 | noise_b | ≤ 150 pA/rtHz | 91.1 pA/rtHz | 107.5 pA/rtHz (ss_hot) | yes | extracted | noise |
 | noise_b_stretch | ≤ 100 pA/rtHz | 91.1 pA/rtHz | 107.5 pA/rtHz (ss_hot) | no (stretch) | extracted | noise |
-| pm_dm_a | ≥ 50 deg | 72.94 deg | 53.95 deg (ss_cold_rc_low) | yes | extracted | loop |
-| pm_dm_b | ≥ 50 deg | 71.16 deg | 55.27 deg (ss_cold_rc_low) | yes | extracted | loop |
-| pm_cm_a | ≥ 50 deg | 68.12 deg | 51.2 deg (ss_cold_rc_low) | yes | extracted | loop |
-| pm_cm_b | ≥ 50 deg | 72.94 deg | 62.76 deg (ss_cold_rc_low) | yes | extracted | loop |
-| thd_a | ≤ -45 dBc | -46.57 dBc | -45.83 dBc (ss_cold_rc_low) | yes | extracted | thd |
-| mc_vocm | -50 to 50 mV |  | -24.83 mV (ss_cold sample 18) | yes | extracted | mismatch |
-| mc_vod | -10 to 10 mV |  | 1.575 mV (ss_cold sample 26) | yes | extracted | mismatch |
+| pm_dm_a | ≥ 50 deg | 72.94 deg | 53.94 deg (ss_cold_rc_low) | yes | extracted | loop |
+| pm_dm_b | ≥ 50 deg | 71.16 deg | 55.26 deg (ss_cold_rc_low) | yes | extracted | loop |
+| pm_cm_a | ≥ 50 deg | 68.27 deg | 51.24 deg (ss_cold_rc_low) | yes | extracted | loop |
+| pm_cm_b | ≥ 50 deg | 73.11 deg | 62.86 deg (ss_cold_rc_low) | yes | extracted | loop |
+| thd_a | ≤ -45 dBc | -46.58 dBc | -45.83 dBc (ss_cold_rc_low) | yes | extracted | thd |
+| mc_vocm | -50 to 50 mV |  | -31.57 mV (ss_cold sample 14) | yes | extracted | mismatch |
+| mc_vod | -10 to 10 mV |  | 1.574 mV (ss_cold sample 26) | yes | extracted | mismatch |
 | power | ≤ 28 mW | 16.36 mW | 16.36 mW (tt) | yes | extracted | power |
 | echo_tt | -1.5 to 1.5 dB | 0.3267 dB | 0.3267 dB (tt) | yes | extracted | echo |
-| echo | -3 to 3 dB | 0.3267 dB | 1.161 dB (ss_hot) | yes | extracted | echo |
-| startup | ≤ 10 us | 3.97 us | 5.99 us (ff_cold) | yes | extracted | startup |
-| model_zt_b | -1 to 1 dB | -0.001026 dB | 0.2945 dB (ss_hot) | yes | model against extracted | model |
-| op_settle_ac | ≤ 1 mV | 2e-05 mV | 6e-05 mV (ff_cold) | yes | extracted | ac |
-| op_settle_noise | ≤ 1 mV | 2e-05 mV | 6e-05 mV (ff_cold) | yes | extracted | noise |
+| echo | -3 to 3 dB | 0.3267 dB | 1.162 dB (ss_hot) | yes | extracted | echo |
+| startup | ≤ 10 us | 2.58 us | 5.992 us (ff_cold) | yes | extracted | startup |
+| model_zt_b | -1 to 1 dB | -0.000199 dB | 0.295 dB (ss_hot) | yes | model against extracted | model |
+| op_settle_ac | ≤ 1 mV | 1.98e-05 mV | 6.05e-05 mV (ff_cold) | yes | extracted | ac |
+| op_settle_noise | ≤ 1 mV | 2e-05 mV | 6.05e-05 mV (ff_cold) | yes | extracted | noise |
 | op_settle_loop | ≤ 1 mV | 2.01e-05 mV | 6.02e-05 mV (ff_cold) | yes | extracted | loop |
 | range_ron | ≤ 10 ohm |  | 1.321 ohm (ss_cold) | yes | schematic, switch alone | range_ron |
 | model_range_ratio | 5.72 to 6.32 dB | 6.026 dB | 6.026 dB (tt) | yes | model against extracted | model |
 
-Before the bypass, the ramp case of the startup bench at ss_cold ended in a rail-to-rail common-mode limit cycle and read the whole 18 µs after the start (the design note "Common-mode loop on the extracted core"). With it, the ramp and preset cases settle in 3.97 and 2.58 µs at tt, 5.94 and 4.97 µs at ss_cold, 4.73 and 3.65 µs at ss_hot, 5.99 and 2.34 µs at ff_cold, and 3.78 and 3.48 µs at ss_cold_rc_low. The other figures of the same run at tt are a low-frequency transimpedance of 199.7 Ω and 399.6 Ω, an amplifier GBP of 73.7 and 77.7 MHz at 1 MHz (ac) in ranges A and B, and differential loop crossovers of 13.2 and 8.5 MHz and common-mode crossovers of 3.5 and 3.9 MHz (loop).
+The startup bench's ramp and preset cases settle in 2.58 and 3.97 µs at tt, 5.94 and 4.97 µs at ss_cold, 3.65 and 4.73 µs at ss_hot, 2.34 and 5.99 µs at ff_cold, and 3.48 and 3.78 µs at ss_cold_rc_low. Before the sense bypass in rx_cmfb, the ramp case at ss_cold ended in a rail-to-rail common-mode limit cycle and read the whole 18 µs after the start (the design note "Common-mode loop on the extracted core"). The other figures of the same run at tt are a low-frequency transimpedance of 199.7 Ω and 399.6 Ω, an amplifier GBP of 73.7 and 77.7 MHz at 1 MHz (ac) in ranges A and B, and differential loop crossovers of 13.2 and 8.5 MHz and common-mode crossovers of 3.5 and 3.9 MHz (loop).
 
 ## Idle power
 
-From the startup bench of the same run: the supply current after the preset start, with the 50 µA reference, times the supply. The runs with the sense bypass gave the same idle power at ss_cold and ff_cold.
+From the startup bench of the same run: the supply current after the preset start, with the 50 µA reference, times the supply.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ss_cold_rc_low |
 |---|---|---|---|---|---|
@@ -127,7 +127,7 @@ The input-referred current noise of range B, from .noise of the noise bench at t
 
 ![Pulse-echo burst at tt](echo_tt.png)
 
-The pulse-echo burst, an eight-cycle 3.5 MHz burst of about 0.5 mA in the motional branch, from the echo bench at tt with the sense bypass. The grey trace is the motional current times the range's transimpedance.
+The pulse-echo burst, an eight-cycle 3.5 MHz burst of about 0.5 mA in the motional branch, from the echo bench at tt. The grey trace is the motional current times the range's transimpedance.
 
 ![rx_fc layout](rx_fc_layout.png) ![rx_out layout](rx_out_layout.png)
 

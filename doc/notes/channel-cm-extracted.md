@@ -25,17 +25,17 @@ A longer lag leg raises the loop gain above the lag zero, which moves the crosso
 
 Extracted, the ramp case of the startup bench at ss_cold ended in a limit cycle: after the supply ramp both outputs swung together from rail to rail with a period of about 3 µs for the rest of the 20 µs run, while the preset case settled in about 5 µs. On the schematic the same case settles in 8.5 µs. The common-mode return ratio is negative at low frequency (the loop through the pair and Rf is positive feedback alone, the design note "Common-mode loop reading and compensation"), and its phase passes within 10° of −180° near 1 MHz where the gain is still above one. The loop is therefore only conditionally stable. Sampled every 0.5 µs, the cycle is a relaxation: the outputs sit 1.5 to 2 µs at each rail, the pair's positive loop gives the hysteresis, and the sense midpoint, 20.5 kΩ against the 68 pF lag capacitor, is the timer. None of the lag changes above removes it.
 
-The fix is a sense bypass in rx_cmfb: two lvt nfet diodes, one each way, across each 41 kΩ sense resistor. Once an output is about 0.6 V from the midpoint, the diodes pull the midpoint and the lag capacitor after it, so the loop corrects at once instead of overshooting to the other rail. At 0.25 V across, the swing of one side at full scale, each diode passes 0.02 to 4.6 nA over ss at 0 °C to ff at 85 °C, against about 6 µA in the sense resistor, and at 0.8 V it passes 77 to 135 µA (single-device dc sweeps). With the bypass, on scratch copies:
+The fix is a sense bypass in rx_cmfb: two lvt nfet diodes, one each way, across each 41 kΩ sense resistor. Once an output is about 0.6 V from the midpoint, the diodes pull the midpoint and the lag capacitor after it, so the loop corrects at once instead of overshooting to the other rail. At 0.25 V across, the swing of one side at full scale, each diode passes 0.02 to 4.6 nA over ss at 0 °C to ff at 85 °C, against about 6 µA in the sense resistor, and at 0.8 V it passes 77 to 135 µA (single-device dc sweeps). With the bypass, on scratch copies and then in the whole run of `.ci/run` (ramp case first, then preset):
 
 | Bench, corner | Without | With the bypass |
 |---|---|---|
 | startup, ss_cold | 18 µs, not settled (ramp), 5.2 µs (preset) | 5.9 µs, 5.0 µs |
-| startup, tt | 5.6 µs, 4.9 µs | 4.0 µs, 2.6 µs |
-| startup, ss_hot | 6.4 µs, 4.8 µs | 4.7 µs, 3.7 µs |
-| startup, ff_cold | 5.5 µs, 6.7 µs | 6.0 µs, 2.3 µs |
-| startup, ss_cold_rc_low | 8.4 µs, 4.0 µs | 3.8 µs, 3.5 µs |
+| startup, tt | 5.6 µs, 4.9 µs | 2.6 µs, 4.0 µs |
+| startup, ss_hot | 6.4 µs, 4.8 µs | 3.7 µs, 4.7 µs |
+| startup, ff_cold | 5.5 µs, 6.7 µs | 2.3 µs, 6.0 µs |
+| startup, ss_cold_rc_low | 8.4 µs, 4.0 µs | 3.5 µs, 3.8 µs |
 | loop, ss_cold_rc_low | pm_cm_a 51.2°, pm_dm_a 53.9° | 51.2°, 53.9° |
 | thd, ss_cold_rc_low | −45.8 dBc | −45.8 dBc |
 | ac and noise, tt | 8.50 and 6.51 MHz, 91.1 pA/√Hz | the same |
 
-The whole run of the channel with the bypass is in the README.
+The whole run of the channel with the bypass is in the README and the datasheet.
