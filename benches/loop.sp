@@ -35,7 +35,7 @@ foreach scope a b
   alterparam vcmv=0
   alterparam icmi=0
   reset
-  ac dec 20 1 1g
+  ac dec 20 1k 1g
   let xp = v(gp)
   let xn = v(gn)
   let yp = v(inp)
@@ -49,7 +49,7 @@ foreach scope a b
   alterparam vdm=0
   alterparam vcmv=1
   reset
-  ac dec 20 1 1g
+  ac dec 20 1k 1g
   let vx = v(cmnode)
   let vy = v(cmdrive)
   wrdata loop_cmv_{$scope}.txt vx vy
@@ -57,7 +57,7 @@ foreach scope a b
   alterparam vcmv=0
   alterparam icmi=1
   reset
-  ac dec 20 1 1g
+  ac dec 20 1k 1g
   let ix = i(vcmam)
   let iy = -i(vcmv)
   wrdata loop_cmi_{$scope}.txt ix iy

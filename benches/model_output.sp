@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 rbias ibias 0 20meg
 cbias ibias 0 1p
-xbias vdd 0 ibias vbp vbpc vbnc vbn rx_bias
+xbias vdd 0 ibias vbp vbpc vbnc vbn vbtc cs pw rx_bias
 
 * op and on move apart by vx about the drive that leaves no current in the outputs at 0.7 V
 vsupply vdd vddout 0

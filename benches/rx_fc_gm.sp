@@ -3,10 +3,10 @@ rx_fc_gm: differential transconductance of the first stage at 1 MHz, outputs hel
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
-xbias vdd 0 ibias vbp vbpc vbnc vbn rx_bias
+xbias vdd 0 ibias vbp vbpc vbnc vbn vbtc cs pw rx_bias
 
 vsupply vdd vddfc 0
-xdut vddfc 0 inp inn op on cmfb vbp vbpc vbnc vbn rx_fc
+xdut vddfc 0 inp inn op on cmfb vbp vbpc vbnc vbn vbtc cs pw rx_fc
 vinp inp 0 dc 0.7 ac 0.5
 vinn inn 0 dc 0.7 ac -0.5
 vop op 0 {vdd-0.65}

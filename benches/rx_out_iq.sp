@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 rbias ibias 0 20meg
 cbias ibias 0 1p
-xbias vdd 0 ibias vbp vbpc vbnc vbn rx_bias
+xbias vdd 0 ibias vbp vbpc vbnc vbn vbtc cs pw rx_bias
 
 * op and on are held together in place of the rx_fc output, because the control source and sink
 * differ by tens of uA and would pull a free op to a rail. the channel's loops leave no current in

@@ -5,8 +5,8 @@
 * cmdrive is the rx_cmfb output, cmgate the rx_fc cmfb gates
 .subckt rx_channel_open vss ibias vcm inp inn outp outn range gp gn cmdrive cmgate
 + vddbias vddfc vddout vddcmfb vddrange
-xbias vddbias vss ibias vbp vbpc vbnc vbn rx_bias
-xfc vddfc vss gp gn op on cmgate vbp vbpc vbnc vbn rx_fc
+xbias vddbias vss ibias vbp vbpc vbnc vbn vbtc cs pw rx_bias
+xfc vddfc vss gp gn op on cmgate vbp vbpc vbnc vbn vbtc cs pw rx_fc
 xout vddout vss op on outp outn vbp vbpc vbnc vbn rx_out
 xcmfb vddcmfb vss outp outn vcm cmdrive vbn vbp rx_cmfb
 xrange vddrange vss inp inn outp outn range rx_range
@@ -19,6 +19,9 @@ cwoutn outn vss 200f
 cwop op vss 50f
 cwon on vss 50f
 cwcmfb cmdrive vss 50f
+cwcs cs vss 50f
+cwpw pw vss 50f
+cwbtc vbtc vss 50f
 .ends rx_channel_open
 
 * loops closed, one supply

@@ -7,20 +7,12 @@
 xrsp outp mid vss sky130_fd_pr__res_high_po w=0.69 l=86
 xrsn outn mid vss sky130_fd_pr__res_high_po w=0.69 l=86
 
-* sense bypass, lvt diodes both ways across each sense resistor
-* after a supply ramp at ss_cold the slow sense and lag let the pair's positive cm loop run a
-* rail-to-rail limit cycle; the diodes pull the midpoint after an output once it is 0.6 V away
-* under 5 nA at 0.25 V across (full scale per side), about 0.1 mA at 0.8 V
-xbpf outp outp mid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
-xbpr mid mid outp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
-xbnf outn outn mid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
-xbnr mid mid outn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
-
 * pole-zero lag on the sense midpoint, about 1/7 above 0.7 MHz
 * the cm loop has no feedback factor, so it would cross over at twice the dm loop, where the output
 * pole and the mirror poles sit; the lag brings it down to about the dm crossover
-* 3.3 k rather than 3.0 k for the cm margin with low passives on the extracted core; more costs range A THD there
-xrlag mid lag vss sky130_fd_pr__res_high_po w=1 l=9
+* 4.9 k: the leg sets the loop gain above the lag zero, and so how far below crossover the return
+* ratio comes back through 180 degrees
+xrlag mid lag vss sky130_fd_pr__res_high_po w=1 l=14
 xclag lag vss sky130_fd_pr__cap_mim_m3_1 w=185 l=185
 
 * offset pairs

@@ -1,16 +1,24 @@
 * rx_fc: folded-cascode first stage, pmos input
-.subckt rx_fc vdd vss inp inn op on cmfb vbp vbpc vbnc vbn
+.subckt rx_fc vdd vss inp inn op on cmfb vbp vbpc vbnc vbn vbtc cs pw
 
 * tail, 100 p_units for 1 mA
-* at ss_cold the tail keeps 0.23 V with the inputs at 0.70 V and 0.12 V at 0.81 V, so it runs in weak inversion
-xmtail cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4000 l=0.5 nf=160 ad=620 as=635.5 pd=49.6 ps=150.84
+xmtail tcd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4000 l=0.5 nf=160 ad=620 as=635.5 pd=49.6 ps=150.84
+
+* tail cascode, short and wide in weak inversion
+* the bare tail's output conductance made the input common mode a positive common-mode path with a gain
+* near 80 at ss_cold; the cascode cuts it by about 16 dB. with the pair's well forward-biased the tail and
+* cascode share about 0.29 V at ss_cold with the inputs at 0.7 V (about 0.14 V each)
+xmtc cs vbtc tcd vdd sky130_fd_pr__pfet_01v8 w=2000 l=0.15 nf=80 ad=310 as=317.75 pd=24.8 ps=75.42
 
 * input pair, 0.5 mA per side in weak inversion
 * minimum length and 4.8 mm per side, because Vsg plus the tail must stay under 0.86 V at ss_cold
-* the extra width over 2.4 mm keeps the tail out of triode on the 3 MHz common-mode swing
-* n-well tied to the common source to drop the body effect
-xm1 fp inp cs cs sky130_fd_pr__pfet_01v8 w=4800 l=0.15 nf=192 ad=744 as=744 pd=59.52 ps=59.52
-xm2 fn inn cs cs sky130_fd_pr__pfet_01v8 w=4800 l=0.15 nf=192 ad=744 as=744 pd=59.52 ps=59.52
+* n-well on pw, which rx_bias holds about 0.2 V below the common source (forward bias), so that Vsg
+* drops by about 60 mV and the tail cascode fits
+xm1 fp inp cs pw sky130_fd_pr__pfet_01v8 w=4800 l=0.15 nf=192 ad=744 as=744 pd=59.52 ps=59.52
+xm2 fn inn cs pw sky130_fd_pr__pfet_01v8 w=4800 l=0.15 nf=192 ad=744 as=744 pd=59.52 ps=59.52
+
+* end dummies of the two pair rows, gates on the well ties
+xmdummy cs pw cs pw sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=4 ad=15.5 as=15.5 pd=2.48 ps=2.48
 
 * folding sinks, long for matching and low noise
 * fixed part 0.1 mA from vbn, cmfb part 0.61 mA at balance, which is what the loads and the output stage leave

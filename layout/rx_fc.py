@@ -122,7 +122,7 @@ def row(kind, length, islands, y0, sides, tracks, outer=1):
         rect(MET1, -HALF_WIDTH, y(BUS[0]), HALF_WIDTH, y(BUS[1]))
         horizontals.append(("met1", nets.pop(), min(y(BUS[0]), y(BUS[1])), max(y(BUS[0]), y(BUS[1]))))
 
-    # a dummy gate takes the common source from the tap stripe through li
+    # a dummy gate takes the well tie from the tap stripe through li
     for centre in dummies:
         def y(offset):
             return edge[outer] + outer * offset
@@ -236,7 +236,8 @@ def complement(pattern):
 
 
 def main(path):
-    tail = islands([chain([unit("vdd", "cs", "vbp")] * 40)])
+    tail = islands([chain([unit("vdd", "tcd", "vbp")] * 40)])
+    tail_cascode = islands([chain([unit("tcd", "cs", "vbtc")] * 40)])
     loads = islands([chain(by_pattern(CENTROID_8 * 6, unit("vdd", "lp", "vbp"), unit("vdd", "ln", "vbp")))])
     cascodes_p = islands(by_pattern(CENTROID_12, unit("lp", "op", "vbpc"), unit("ln", "on", "vbpc")))
     dummy = (["cs", "cs"], ["dummy"])
@@ -251,12 +252,13 @@ def main(path):
 
     both = (1, -1)
     stripe = group("p", "vdd", [
-        (500, tail, {"vbp": both}, ["vdd", "cs", "vdd", "cs", "vdd"]),
-        (500, tail, {"vbp": both}, ["vdd", "cs", "vdd", "cs", "vdd"]),
+        (500, tail, {"vbp": both}, ["vdd", "tcd", "vdd", "tcd", "vdd"]),
+        (500, tail, {"vbp": both}, ["vdd", "tcd", "vdd", "tcd", "vdd"]),
+        (150, tail_cascode, {"vbtc": both}, ["tcd", "cs", "tcd", "cs", "tcd"]),
         (500, loads, {"vbp": both}, ["vdd", "lp", "ln", "vdd", "ln", "lp", "vdd"]),
         (150, cascodes_p, {"vbpc": both}, ["lp", "op", "on", "ln", "lp", "op", "on", "ln"]),
     ], 0)
-    stripe = group("p", "cs", [
+    stripe = group("p", "pw", [
         (150, pair[0], {"inp": (1,), "inn": (-1,)}, ["cs", "fp", "fn", "cs", "fn", "fp", "cs"], 1),
         (150, pair[1], {"inp": (-1,), "inn": (1,)}, ["cs", "fp", "fn", "cs", "fn", "fp", "cs"], -1),
     ], stripe - WELL_GAP)
@@ -270,6 +272,7 @@ def main(path):
         (("op", "on"), 4000), (("fp", "fn"), 9000), (("cs",), 14000), (("vdd",), 19000), (("vss",), 19000),
         (("vbp",), 24000), (("inp", "inn"), 24000), (("vbnc",), 24000), (("cmfb",), 24000),
         (("lp", "ln"), 29000), (("dcp", "dcn"), 29000), (("vbpc",), 34000), (("vbn",), 34000),
+        (("tcd",), 39000), (("pw",), 39000), (("vbtc",), 43500),
     ])
     for (nets, centre, low, high), (others, other_centre, other_low, other_high) in zip(placed, placed[1:]):
         assert centre != other_centre or other_high + 300 <= low or high + 300 <= other_low, (nets, others)

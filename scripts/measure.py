@@ -96,6 +96,47 @@ def loop_margin(frequency, loop_gain, positive_at_low=True):
     return math.exp(log_f), 180.0 + wrapped
 
 
+def crossing_gains(frequency, loop_gain, ceiling=100.0):
+    """Least |T| in dB at any crossing of +-180 degrees below the crossover.
+
+    The crossover is the last downward crossing of |T| = 1. Each crossing of an
+    odd multiple of 180 degrees by the unwrapped phase is interpolated against
+    log frequency, and a loop whose phase at the lowest frequency lies within
+    10 degrees of +-180 counts as crossing there. With no crossing the margin is
+    unbounded and the ceiling is returned. Returns (least gain in dB, crossings
+    as (frequency, gain in dB)).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.size < 3 or frequency.size != gain.size:
+        raise MeasureError("loop gain needs at least three points, one per frequency")
+    if frequency[0] <= 0 or not np.all(np.diff(frequency) > 0):
+        raise MeasureError("frequencies are not positive and increasing")
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise MeasureError("loop gain has values that are zero or not finite")
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    falling = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if falling.size == 0:
+        raise MeasureError("the loop gain never falls through 0 dB")
+    end = falling[-1]
+
+    crossings = []
+    if abs(abs((phase[0] + 180) % 360 - 180) - 180) < 10:
+        crossings.append((float(frequency[0]), float(magnitude[0])))
+    for index in range(end + 1):
+        low, high = sorted((phase[index], phase[index + 1]))
+        for turn in range(math.ceil((low - 180) / 360), math.floor((high - 180) / 360) + 1):
+            level = 180 + 360 * turn
+            if phase[index] == phase[index + 1] or not low <= level <= high:
+                continue
+            share = (level - phase[index]) / (phase[index + 1] - phase[index])
+            log_f = math.log(frequency[index]) + share * math.log(frequency[index + 1] / frequency[index])
+            crossings.append((math.exp(log_f), float(magnitude[index] + share * (magnitude[index + 1] - magnitude[index]))))
+    least = min([ceiling] + [gain_db for _, gain_db in crossings])
+    return least, crossings
+
+
 def log_log_at(abscissa, values, at):
     """Value at one abscissa, interpolated on log-log axes."""
     abscissa = np.asarray(abscissa, dtype=float)
@@ -231,6 +272,20 @@ def settle_offset(time, signals, levels, window):
             raise MeasureError("a signal is not as long as the run")
         worst = max(worst, float(np.max(np.abs(signal[tail] - level[tail]))))
     return worst
+
+
+def window_span(time, signal, window):
+    """Peak to peak of a signal over the last window of a run."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 2 or signal.shape != time.shape:
+        raise MeasureError("a signal is not as long as the run")
+    if not np.all(np.diff(time) >= 0):
+        raise MeasureError("time is not increasing")
+    if time[-1] - time[0] < window:
+        raise MeasureError("the run is shorter than the window")
+    tail = signal[time >= time[-1] - window]
+    return float(tail.max() - tail.min())
 
 
 def spectrum_at(time, signal, frequency):

@@ -1,6 +1,6 @@
 """Figures from the waveforms that the benches write into $SIGNOFF_DIR.
 
-usage: post.py ac|noise|loop|thd|echo|startup [folder]
+usage: post.py ac|noise|loop|thd|echo|startup|tone [folder]
 """
 
 import math
@@ -11,8 +11,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import (MeasureError, bandwidth, log_log_at, loop_margin, middlebrook, peak_to_peak,  # noqa: E402
-                     read_wrdata, settle_offset, settle_time, spectrum_at, thd_dbc)
+from measure import (MeasureError, bandwidth, crossing_gains, log_log_at, loop_margin, middlebrook,  # noqa: E402
+                     peak_to_peak, read_wrdata, settle_offset, settle_time, spectrum_at, thd_dbc, window_span)
 
 VCM = 0.7
 ZT_REFERENCE = 10e3
@@ -27,6 +27,9 @@ ECHO_FREQUENCY = 3.5e6
 RANGE_OHM = {"a": 200.0, "b": 400.0}
 OP_NODES = ("outp", "outn", "op", "on")
 OP_WINDOW = 1e-6
+TONE_WINDOW = 4e-6
+TONE_VPP = 1.0
+TONES = {"1meg": 1e6, "2meg": 2e6, "3.5meg": 3.5e6}
 
 
 def figure(name, value):
@@ -73,9 +76,13 @@ def loop(folder):
         gain = middlebrook(-voltage["vy"] / voltage["vx"], -current["iy"] / current["ix"])
         # the pair's own common-mode path through Rf can make the return ratio negative below 1 MHz
         crossing, margin = loop_margin(voltage["frequency"], gain, positive_at_low=False)
+        least, crossings = crossing_gains(voltage["frequency"], gain)
         figure(f"cm_{scope}_low_phase_deg", float(np.angle(gain[0], deg=True)))
         figure(f"pm_cm_{scope}_deg", margin)
         figure(f"fc_cm_{scope}_mhz", crossing / 1e6)
+        for frequency, gain_db in crossings:
+            print(f"cm_{scope}_crossing: {gain_db:.2f} dB at {frequency / 1e6:.4g} MHz")
+        figure(f"cm_gm_{scope}_db", least)
     op_settle(folder, "ab")
 
 
@@ -119,8 +126,28 @@ def startup(folder):
         figure("final_cm_v", common)
 
 
+def tone(folder):
+    departures = {}
+    for scope in "ab":
+        for label, frequency in TONES.items():
+            data = read_wrdata(os.path.join(folder, f"tone_{scope}_{label}.txt"), ["outp", "outn"])
+            time = data["time"]
+            common = 0.5 * (data["outp"] + data["outn"])
+            differential = data["outp"] - data["outn"]
+            name = f"{scope}_{label.replace('.', 'p').replace('meg', 'mhz')}"
+            periods = round(TONE_WINDOW * frequency)
+            departure = settle_offset(time, [common], [VCM], TONE_WINDOW)
+            figure(f"vpp_{name}_v", peak_to_peak(time, differential, frequency, time[-1] - periods / frequency, periods))
+            figure(f"span_{name}_v", window_span(time, differential, TONE_WINDOW))
+            figure(f"cm_dev_{name}_mv", departure * 1e3)
+            departures[(scope, label)] = departure
+    print(f"tone_set_vpp = {TONE_VPP:g}")
+    figure("cm_dev_mv", 1e3 * max(value for (_, label), value in departures.items() if label != "1meg"))
+    figure("cm_dev_1mhz_mv", 1e3 * max(value for (_, label), value in departures.items() if label == "1meg"))
+
+
 def main(argv):
-    readers = {"ac": ac, "noise": noise, "loop": loop, "thd": thd, "echo": echo, "startup": startup}
+    readers = {"ac": ac, "noise": noise, "loop": loop, "thd": thd, "echo": echo, "startup": startup, "tone": tone}
     if len(argv) not in (2, 3) or argv[1] not in readers:
         print(__doc__.strip(), file=sys.stderr)
         return 2

@@ -1,0 +1,41 @@
+tone: output common mode under full-scale single-ended tones at 1, 2 and 3.5 MHz in both ranges
+.include $ROOT/benches/cmut.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/rx_channel.spice
+
+* drive for 1 Vpp differential, set once from the motional branch and the range's ideal Rf || Cr
+.param rng=0 frequency=1meg
+.param rf={200 + 200*rng} cr={110p - 40p*rng}
+.param omega={6.283185307*frequency}
+.param reactance={omega*28.2u - 1/(omega*73.30p)}
+.param zm={sqrt(207*207 + reactance*reactance)}
+.param zt={rf/sqrt(1 + (omega*rf*cr)*(omega*rf*cr))}
+.param amplitude={0.5*zm/zt}
+vdd vdd 0 {vdd}
+xio vdd 0 ibias vcm inp inn outp outn drive bench_io
+vdrive drive 0 dc 0 sin(0 {amplitude} {frequency})
+vrange rsrc 0 {rng*vdd}
+rrange rsrc range 1k
+xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
+
+* a start near the working point, because gmin and source stepping fail on this loop
+.nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.xcore.op)={vdd-0.65} v(xdut.xcore.on)={vdd-0.65}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn inp inn
+foreach scope a b
+  strcmp other $scope b
+  if $other = 0
+    alterparam rng=1
+  end
+  foreach tone 1meg 2meg 3.5meg
+    alterparam frequency=$tone
+    reset
+    tran 2n 10u 0 2n
+    wrdata tone_{$scope}_{$tone}.txt outp outn inp inn
+  end
+end
+.endc
+.end
