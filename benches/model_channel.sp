@@ -53,7 +53,7 @@ foreach scope a b
   alter @iin[acmag]=1
   alter @vgp[acmag]=0
   alter @vgn[acmag]=0
-  ac dec 20 1k 100meg
+  ac dec 40 1k 200meg
   let vod = v(outp) - v(outn)
   wrdata closed_{$scope}.txt vod
 end

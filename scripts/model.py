@@ -32,6 +32,7 @@ SETTLE_TIME_CONSTANTS = 12
 ZT_AMPLITUDE_A = 10e-6
 ZT_WINDOW_S = 1e-6
 ZT_SAMPLES_PER_PERIOD = 200
+ZT_WORKERS = 2
 
 THD_FREQUENCY = 3e6
 THD_PERIODS = 6
@@ -380,23 +381,45 @@ def _sample_interval(step_s, frequency, per_period):
     return step_s * max(1, math.floor(1 / (frequency * per_period * step_s)))
 
 
-def zt_model(params, name, frequency, amplitude=ZT_AMPLITUDE_A, folder=None, step_s=STEP_S):
-    """|vod / i_in| of the model for a sine into i_in, over whole periods after settling."""
+def zt_response(params, name, frequency, amplitude=ZT_AMPLITUDE_A, folder=None, step_s=STEP_S):
+    """Complex vod / i_in of the model for a sine into i_in, over whole periods after settling."""
     periods = max(1, math.ceil(ZT_WINDOW_S * frequency))
-    start = settle_time(params, name)
+    start = math.ceil(settle_time(params, name) / step_s) * step_s
     stop = start + periods / frequency
     sample_s = _sample_interval(step_s, frequency, ZT_SAMPLES_PER_PERIOD)
     with _Folder(folder) as work:
         record = simulate(params, name, work, "current", frequency, amplitude, stop + 2 * sample_s,
                           start - 2 * sample_s, sample_s, step_s)
+
+    # each line is written a quarter step after a model step, and i_in last changed half a step before
+    # that step, so each signal is timed at its own update to keep the phase within a small fraction of a step
     try:
-        output = tone(record["time"], record["vod"], frequency, start, stop)
-        current = tone(record["time"], record["i_in"], frequency, start, stop)
+        output = tone(record["time"] - 0.25 * step_s, record["vod"], frequency, start, stop)
+        current = tone(record["time"] - 0.75 * step_s, record["i_in"], frequency, start, stop)
     except MeasureError as error:
         raise ModelError(f"zt at {frequency:g} Hz: {error}") from error
     if abs(current) == 0:
         raise ModelError(f"zt at {frequency:g} Hz: no input current")
-    return abs(output / current)
+    return complex(output / current)
+
+
+def zt_model(params, name, frequency, amplitude=ZT_AMPLITUDE_A, folder=None, step_s=STEP_S):
+    """|vod / i_in| of the model for a sine into i_in."""
+    return abs(zt_response(params, name, frequency, amplitude, folder, step_s))
+
+
+def zt_sweep(params, name, frequencies, amplitude=ZT_AMPLITUDE_A, folder=None, workers=ZT_WORKERS):
+    """Complex vod / i_in at each frequency, one Icarus run per tone in folders of their own."""
+    frequencies = [float(frequency) for frequency in frequencies]
+    if not frequencies:
+        raise ModelError("no frequencies to sweep")
+    with _Folder(folder) as work:
+        def one(index):
+            return zt_response(params, name, frequencies[index], amplitude,
+                               os.path.join(work, f"{name}_tone_{index}"))
+
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+            return np.array(list(pool.map(one, range(len(frequencies)))))
 
 
 def thd_model(params, frequency=THD_FREQUENCY, vpp=THD_ANCHOR_VPP, folder=None, step_s=STEP_S):

@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import model  # noqa: E402
-from measure import MeasureError, read_wrdata, tone  # noqa: E402
+from measure import MeasureError, bandwidth, read_wrdata, tone  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VCM = 0.7
@@ -24,6 +24,10 @@ COMPARE_FREQUENCY = 3e6
 RATIO_FREQUENCY = 100e3
 COMPARE_AMPLITUDE = 100e-6
 FIT_BAND = (1e3, 100e6)
+ZT_REFERENCE = 10e3
+ERROR_LOW = 100e3
+ERROR_SPAN = 1.5
+ERROR_TONES = 16
 NOISE_FIT = (300e3, 10e6)
 NOISE_ANCHORS = (100e3, 3e6, 20e6)
 SIDE_WINDOW = 0.3
@@ -148,6 +152,40 @@ def at_frequency(frequency, value, target):
     magnitude = np.polyval(np.polyfit(x, np.log(np.abs(value[nearest])), 3), 0.0)
     phase = np.polyval(np.polyfit(x, np.unwrap(np.angle(value[nearest])), 3), 0.0)
     return complex(np.exp(magnitude) * np.exp(1j * phase))
+
+
+def error_tones(bandwidth_hz, low=ERROR_LOW, span=ERROR_SPAN, count=ERROR_TONES):
+    """Tones spaced logarithmically from low to span times the closed-loop bandwidth."""
+    top = span * bandwidth_hz
+    if not (math.isfinite(top) and top > 2 * low):
+        raise MeasureError(f"a bandwidth of {bandwidth_hz:g} Hz leaves no band above {low:g} Hz")
+    return np.logspace(math.log10(low), math.log10(top), count)
+
+
+def response_error(model_response, transistor_response):
+    """Model minus transistors at each tone: magnitude in dB and phase in degrees within +-180."""
+    model_response = np.asarray(model_response, dtype=complex)
+    transistor_response = np.asarray(transistor_response, dtype=complex)
+    if model_response.shape != transistor_response.shape or model_response.size == 0:
+        raise MeasureError("the model and the transistors have different numbers of tones")
+    if not (np.all(np.isfinite(model_response)) and np.all(np.isfinite(transistor_response))):
+        raise MeasureError("a response that is not finite")
+    if np.any(model_response == 0) or np.any(transistor_response == 0):
+        raise MeasureError("a response of zero")
+    ratio = model_response / transistor_response
+    return 20 * np.log10(np.abs(ratio)), np.degrees(np.angle(ratio))
+
+
+def worst_error(frequency, error):
+    """The error of largest size, with its sign, and the frequency where it falls."""
+    frequency = np.asarray(frequency, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if frequency.shape != error.shape or error.size == 0:
+        raise MeasureError("frequencies and errors differ in length")
+    if not np.all(np.isfinite(error)):
+        raise MeasureError("an error that is not finite")
+    index = int(np.argmax(np.abs(error)))
+    return float(error[index]), float(frequency[index])
 
 
 def feedback_network(frequency, through, total):
@@ -326,6 +364,7 @@ def main():
     # the amplifier in place, its gate current, the transistors' transimpedance and the noise
     run_deck("model_channel", folder, tokens)
     transistors = {}
+    closed_loop = {}
     for scope in "ab":
         data = read_wrdata(os.path.join(folder, f"channel_{scope}.txt"), ["vod", "vid", "igate"])
         frequency = data["frequency"]
@@ -335,6 +374,7 @@ def main():
         params["ranges"][scope]["cin_f"] += gate
         closed = read_wrdata(os.path.join(folder, f"closed_{scope}.txt"), ["vod"])
         transistors[scope] = abs(at_frequency(closed["frequency"], closed["vod"], COMPARE_FREQUENCY))
+        closed_loop[scope] = closed
         figure(f"fit_{scope}_worst_db", worst_db)
         figure(f"fit_{scope}_worst_deg", worst_deg)
 
@@ -366,6 +406,25 @@ def main():
     figure("zt_a_100k_model_ohm", ratio["a"])
     figure("zt_b_100k_model_ohm", ratio["b"])
     figure("zt_ratio_db", 20 * math.log10(ratio["b"] / ratio["a"]))
+
+    # model against transistors over the band, both ranges
+    worst = {"db": 0.0, "deg": 0.0}
+    for scope in "ab":
+        closed = closed_loop[scope]
+        _, corner_hz = bandwidth(closed["frequency"], closed["vod"], ZT_REFERENCE)
+        tones = error_tones(corner_hz)
+        measured = [at_frequency(closed["frequency"], closed["vod"], frequency) for frequency in tones]
+        modelled = model.zt_sweep(params, scope, tones, COMPARE_AMPLITUDE, work)
+        errors = dict(zip(("db", "deg"), response_error(modelled, measured)))
+        figure(f"bw_{scope}_mhz", corner_hz / 1e6)
+        for unit, error in errors.items():
+            signed, where = worst_error(tones, error)
+            figure(f"model_err_{scope}_{unit}", abs(signed))
+            figure(f"model_err_{scope}_{unit}_signed", signed)
+            figure(f"model_err_{scope}_{unit}_at_mhz", where / 1e6)
+            worst[unit] = max(worst[unit], abs(signed))
+    figure("model_err_db", worst["db"])
+    figure("model_err_deg", worst["deg"])
     for scope in "ab":
         entry = params["ranges"][scope]
         figure(f"a0_{scope}", entry["a0"])

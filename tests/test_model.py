@@ -42,6 +42,22 @@ def test_time_domain_zt_matches_analytic(params, tmp_path, name, frequency):
     assert 20 * math.log10(model / analytic) == pytest.approx(0, abs=0.1)
 
 
+def test_time_domain_response_keeps_the_phase(params, tmp_path):
+    frequencies = [300e3, 10e6]
+    for name in "ab":
+        response = model.zt_sweep(params, name, frequencies, folder=str(tmp_path / name))
+        ratio = response / zt_analytic(params, name, np.array(frequencies))
+        assert np.all(np.abs(20 * np.log10(np.abs(ratio))) < 0.01)
+        assert np.all(np.abs(np.degrees(np.angle(ratio))) < 0.02)
+    # the phase reaches -90 degrees past the loop's bandwidth, not +90
+    assert np.degrees(np.angle(response[-1])) < -20
+
+
+def test_sweep_without_tones_fails(params):
+    with pytest.raises(ModelError):
+        model.zt_sweep(params, "a", [])
+
+
 def test_analytic_zt_is_rf_at_low_frequency(params):
     for name in "ab":
         low = zt_analytic(params, name, 1.0)

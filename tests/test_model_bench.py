@@ -191,3 +191,56 @@ def test_stage_distortion_of_a_silent_stage_fails():
         bench.stage_distortion(time, flat, flat, 3e6, 0.0, 2e-6)
     with pytest.raises(MeasureError):
         bench.stage_distortion(time, flat, flat[:-1], 3e6, 0.0, 2e-6)
+
+
+def test_error_tones_span_the_band():
+    tones = bench.error_tones(8e6)
+    assert tones.size == bench.ERROR_TONES
+    assert tones[0] == pytest.approx(100e3)
+    assert tones[-1] == pytest.approx(12e6)
+    assert np.allclose(np.diff(np.log(tones)), math.log(120) / (tones.size - 1))
+
+
+def test_error_tones_without_a_band_fail():
+    for corner in (120e3, float("nan"), -8e6):
+        with pytest.raises(MeasureError):
+            bench.error_tones(corner)
+
+
+def test_response_error_known_answer_and_sign():
+    frequency = np.array([1e5, 1e6, 1e7])
+    transistors = 400.0 / (1 + 1j * frequency / 6e6)
+    model = transistors * 10 ** (1.0 / 20) * np.exp(1j * math.radians(5.0))
+    magnitude, phase = bench.response_error(model, transistors)
+    assert np.allclose(magnitude, 1.0) and np.allclose(phase, 5.0)
+    magnitude, phase = bench.response_error(transistors, model)
+    assert np.allclose(magnitude, -1.0) and np.allclose(phase, -5.0)
+
+
+def test_response_error_phase_stays_within_half_a_turn():
+    _, phase = bench.response_error([np.exp(1j * math.radians(175.0))], [np.exp(1j * math.radians(-20.0))])
+    assert phase[0] == pytest.approx(-165.0)
+
+
+def test_response_error_of_garbled_responses_fails():
+    good = np.array([400.0, 390.0 - 20j])
+    for model, transistors in ((good, good[:1]), (good, np.array([400.0, np.nan])), (good, np.array([400.0, 0.0])),
+                               (np.array([]), np.array([]))):
+        with pytest.raises(MeasureError):
+            bench.response_error(model, transistors)
+
+
+def test_worst_error_keeps_its_sign_and_frequency_in_both_orders():
+    frequency = np.array([1e5, 1e6, 1e7])
+    for error, expected in (([0.2, -1.5, 0.9], (-1.5, 1e6)), ([0.2, 1.5, -0.9], (1.5, 1e6)),
+                            ([0.9, -0.2, -1.5], (-1.5, 1e7)), ([-1.5, -0.2, 0.9], (-1.5, 1e5))):
+        assert bench.worst_error(frequency, error) == pytest.approx(expected)
+
+
+def test_worst_error_of_a_garbled_record_fails():
+    with pytest.raises(MeasureError):
+        bench.worst_error([1e5, 1e6], [0.1])
+    with pytest.raises(MeasureError):
+        bench.worst_error([1e5, 1e6], [0.1, float("nan")])
+    with pytest.raises(MeasureError):
+        bench.worst_error([], [])
