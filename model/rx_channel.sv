@@ -11,12 +11,14 @@ module rx_channel #(
   parameter real a0_a = 0.0,
   parameter real gbp_a_hz = 0.0,
   parameter real p2_a_hz = 0.0,
+  parameter real z_a_hz = 0.0,
   parameter real rf_a_ohm = 0.0,
   parameter real cr_a_f = 0.0,
   parameter real cin_a_f = 0.0,
   parameter real a0_b = 0.0,
   parameter real gbp_b_hz = 0.0,
   parameter real p2_b_hz = 0.0,
+  parameter real z_b_hz = 0.0,
   parameter real rf_b_ohm = 0.0,
   parameter real cr_b_f = 0.0,
   parameter real cin_b_f = 0.0,
@@ -53,11 +55,12 @@ module rx_channel #(
   real v_first = 0.0;
   real w = 0.0;
 
-  // range network and amplifier, moving after a range change
+  // range network and amplifier, moving after a range change; the amplifier is
+  // a0 (1 + s/z) / ((1 + s/p1) (1 + s/p2)), whose output is w + lead * (v_first - w)
   localparam real range_decay = $exp(-dt_s / tau_range_s);
-  real g_f, cr, cin, a0, gbp_hz, p2_hz, p1, p2, c_node;
-  real g_f_from, cr_from, cin_from, a0_from, gbp_from, p2_from;
-  real g_f_target, cr_target, cin_target, a0_target, gbp_target, p2_target;
+  real g_f, cr, cin, a0, gbp_hz, p2_hz, z_hz, p1, p2, lead, c_node;
+  real g_f_from, cr_from, cin_from, a0_from, gbp_from, p2_from, z_from;
+  real g_f_target, cr_target, cin_target, a0_target, gbp_target, p2_target, z_target;
   real share = 0.0;
   logic range_now;
   logic moving = 1'b0;
@@ -71,8 +74,8 @@ module rx_channel #(
 
   initial begin
     if (!(dt_s > 0 && vcm_v > 0 && c0_f > 0 && cwire_f > 0 && r0_ohm > 0 && l0_h > 0 && c1_f > 0 &&
-          a0_a > 0 && gbp_a_hz > 0 && p2_a_hz > 0 && rf_a_ohm > 0 && cr_a_f > 0 && cin_a_f > 0 &&
-          a0_b > 0 && gbp_b_hz > 0 && p2_b_hz > 0 && rf_b_ohm > 0 && cr_b_f > 0 && cin_b_f > 0 &&
+          a0_a > 0 && gbp_a_hz > 0 && p2_a_hz > 0 && z_a_hz > 0 && rf_a_ohm > 0 && cr_a_f > 0 && cin_a_f > 0 &&
+          a0_b > 0 && gbp_b_hz > 0 && p2_b_hz > 0 && z_b_hz > 0 && rf_b_ohm > 0 && cr_b_f > 0 && cin_b_f > 0 &&
           tau_range_s > 0 && w_limit_v > 0 && out_min_v < vcm_v && vcm_v < out_max_v))
       $fatal(1, "rx_channel: a parameter is missing or out of range");
     outp = vcm_v;
@@ -111,10 +114,11 @@ module rx_channel #(
              output real dw);
     dv_first = p1 * (a0 * (v + en) - v_first);
     dw = p2 * (v_first - w);
-    output_stage(w);
+    output_stage(w + lead * (v_first - w));
 
     // summing node, rf || cr from y = outn - outp, so cr takes its share of dy/dt
-    dv = (i_in + i_noise + g_f * (side_n - side_p - v) - cr * (gain_p + gain_n) * dw - i_motional) / c_node;
+    dv = (i_in + i_noise + g_f * (side_n - side_p - v) - cr * (gain_p + gain_n) * (dw + lead * (dv_first - dw))
+          - i_motional) / c_node;
 
     // motional branch, v to v_drive
     di_motional = (v - r0_ohm * i_motional - v_c1 - e_motional - v_drive) / l0_h;
@@ -136,6 +140,7 @@ module rx_channel #(
       a0_target = range_b ? a0_b : a0_a;
       gbp_target = range_b ? gbp_b_hz : gbp_a_hz;
       p2_target = range_b ? p2_b_hz : p2_a_hz;
+      z_target = range_b ? z_b_hz : z_a_hz;
       if (started) begin
         g_f_from = g_f;
         cr_from = cr;
@@ -143,6 +148,7 @@ module rx_channel #(
         a0_from = a0;
         gbp_from = gbp_hz;
         p2_from = p2_hz;
+        z_from = z_hz;
         share = 1.0;
       end else begin
         share = 0.0;
@@ -159,8 +165,10 @@ module rx_channel #(
       a0 = a0_target + (a0_from - a0_target) * share;
       gbp_hz = gbp_target + (gbp_from - gbp_target) * share;
       p2_hz = p2_target + (p2_from - p2_target) * share;
+      z_hz = z_target + (z_from - z_target) * share;
       p1 = 2.0 * pi * gbp_hz / a0;
       p2 = 2.0 * pi * p2_hz;
+      lead = p2_hz / z_hz;
       c_node = c_element + cin + cr;
       moving = share > 0.0;
     end
@@ -190,7 +198,7 @@ module rx_channel #(
     v_first = v_first > w_limit ? w_limit : (v_first < -w_limit ? -w_limit : v_first);
     w = w > w_limit ? w_limit : (w < -w_limit ? -w_limit : w);
 
-    output_stage(w);
+    output_stage(w + lead * (v_first - w));
     outp = side_p;
     outn = side_n;
   end

@@ -59,7 +59,8 @@ NOISE_FREQUENCIES = [mantissa * 10.0 ** exponent for exponent in range(5, 8)
 
 POSITIVE = ["vcm_v", "element.c0_f", "element.cwire_f", "element.r0_ohm", "element.l0_h", "element.c1_f",
             "out_min_v", "out_max_v", "tau_range_s", "en_v_rthz", "in_a_rthz"]
-POSITIVE += [f"ranges.{name}.{key}" for name in RANGES for key in ("a0", "gbp_hz", "p2_hz", "rf_ohm", "cr_f")]
+POSITIVE += [f"ranges.{name}.{key}" for name in RANGES
+             for key in ("a0", "gbp_hz", "p2_hz", "z_hz", "rf_ohm", "cr_f")]
 NUMBERS = ["temp_c", "k2_per_v", "k3_per_v2"]
 
 
@@ -178,7 +179,8 @@ def _gain(params, name, s):
     amplifier = _range(params, name)
     first = 2 * math.pi * amplifier["gbp_hz"] / amplifier["a0"]
     second = 2 * math.pi * amplifier["p2_hz"]
-    return amplifier["a0"] / ((1 + s / first) * (1 + s / second))
+    zero = 2 * math.pi * amplifier["z_hz"]
+    return amplifier["a0"] * (1 + s / zero) / ((1 + s / first) * (1 + s / second))
 
 
 def zt_analytic(params, name, frequency):
@@ -222,20 +224,28 @@ def fit_noise(params, name, f1, s1, f2, s2):
 # time domain
 
 def _state_matrix(params, name):
-    # states v, i_motional, v_c1, v_first, w of the model, linearized at rest
+    # states v, i_motional, v_c1, v_first, w of the model, linearized at rest; the amplifier's output is
+    # w + lead (v_first - w), and cr carries the node's share of its slope
     element = params["element"]
     network = _range(params, name)
     first = 2 * math.pi * network["gbp_hz"] / network["a0"]
     second = 2 * math.pi * network["p2_hz"]
+    lead = network["p2_hz"] / network["z_hz"]
     conductance = 1 / network["rf_ohm"]
     node = element["c0_f"] + element["cwire_f"] + _cin(params, name) + network["cr_f"]
     cr = network["cr_f"]
-    return np.array([
-        [-conductance / node, -1 / node, 0, -cr * second / node, (cr * second - conductance) / node],
-        [1 / element["l0_h"], -element["r0_ohm"] / element["l0_h"], -1 / element["l0_h"], 0, 0],
-        [0, 1 / element["c1_f"], 0, 0, 0],
+    dynamics = np.array([
         [first * network["a0"], 0, 0, -first, 0],
         [0, 0, 0, second, -second],
+    ])
+    output = np.array([0, 0, 0, lead, 1 - lead])
+    slope = lead * dynamics[0] + (1 - lead) * dynamics[1]
+    summing = (-conductance * (output + np.array([1, 0, 0, 0, 0])) - cr * slope - np.array([0, 1, 0, 0, 0])) / node
+    return np.vstack([
+        summing,
+        [1 / element["l0_h"], -element["r0_ohm"] / element["l0_h"], -1 / element["l0_h"], 0, 0],
+        [0, 1 / element["c1_f"], 0, 0, 0],
+        dynamics,
     ])
 
 
@@ -267,6 +277,7 @@ def model_values(params, noise=False, seed=1, overrides=None):
         values[f"a0_{name}"] = network["a0"]
         values[f"gbp_{name}_hz"] = network["gbp_hz"]
         values[f"p2_{name}_hz"] = network["p2_hz"]
+        values[f"z_{name}_hz"] = network["z_hz"]
         values[f"rf_{name}_ohm"] = network["rf_ohm"]
         values[f"cr_{name}_f"] = network["cr_f"]
         values[f"cin_{name}_f"] = _cin(params, name)

@@ -23,7 +23,7 @@ VCM = 0.7
 COMPARE_FREQUENCY = 3e6
 RATIO_FREQUENCY = 100e3
 COMPARE_AMPLITUDE = 100e-6
-FIT_BAND = (1e3, 100e6)
+FIT_BAND = (1e3, 30e6)
 ZT_REFERENCE = 10e3
 ERROR_LOW = 100e3
 ERROR_SPAN = 1.5
@@ -94,52 +94,61 @@ def run_deck(name, folder, substitutions):
     return output
 
 
-def two_pole(frequency, a0, f1, f2):
+def amplifier(frequency, a0, f1, f2, fz=math.inf):
+    """A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)), with s in hertz."""
     s = 1j * np.asarray(frequency, dtype=float)
-    return a0 / ((1 + s / f1) * (1 + s / f2))
+    return a0 * (1 + s / fz) / ((1 + s / f1) * (1 + s / f2))
 
 
-def fit_two_pole(frequency, gain, band=FIT_BAND):
-    """A0, GBP and second pole of a loaded gain, least squares on its log over the band.
+def fit_amplifier(frequency, gain, band=FIT_BAND):
+    """A0, GBP, second pole and zero of a loaded gain, least squares on its log over the band.
 
-    Returns (a0, gbp_hz, p2_hz, worst_db, worst_deg).
+    Returns (a0, gbp_hz, p2_hz, z_hz, worst_db, worst_deg).
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     inside = (frequency >= band[0]) & (frequency <= band[1])
-    if np.count_nonzero(inside) < 6:
-        raise MeasureError("fewer than six points in the fit band")
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError("fewer than eight points in the fit band")
     f, g = frequency[inside], gain[inside]
     if g[0].real <= 0 or abs(g[0].imag) > 0.2 * g[0].real:
         raise MeasureError("the gain is not positive at the low end of the band")
     target = np.concatenate([np.log(np.abs(g)), np.unwrap(np.angle(g))])
 
     def residual(x):
-        a0, f1, f2 = np.exp(x)
-        trial = two_pole(f, a0, f1, f2)
-        return np.concatenate([np.log(np.abs(trial)), -np.arctan(f / f1) - np.arctan(f / f2)]) - target
+        a0, f1, f2, fz = np.exp(x)
+        trial = amplifier(f, a0, f1, f2, fz)
+        phase = -np.arctan(f / f1) - np.arctan(f / f2) + np.arctan(f / fz)
+        return np.concatenate([np.log(np.abs(trial)), phase]) - target
 
-    high = f[np.argmin(np.abs(np.abs(g) - 1.0))] if np.min(np.abs(g)) < 1 else f[-1]
-    gbp = float(np.abs(g[np.argmin(np.abs(f - 1e6))]) * f[np.argmin(np.abs(f - 1e6))])
-    x = np.log([abs(g[0]), gbp / abs(g[0]), 2 * high])
-    for _ in range(60):
-        r = residual(x)
-        jacobian = np.empty((r.size, 3))
-        for k in range(3):
-            step = np.zeros(3)
-            step[k] = 1e-6
-            jacobian[:, k] = (residual(x + step) - r) / 1e-6
-        delta = np.linalg.lstsq(jacobian, -r, rcond=None)[0]
-        x = x + np.clip(delta, -1.0, 1.0)
-        if np.max(np.abs(delta)) < 1e-9:
-            break
-    a0, f1, f2 = np.exp(x)
-    if not (f1 > 0 and f2 > f1 and np.all(np.isfinite([a0, f1, f2]))):
-        raise MeasureError("the two-pole fit did not converge")
+    def solve(x):
+        for _ in range(200):
+            r = residual(x)
+            jacobian = np.empty((r.size, 4))
+            for k in range(4):
+                step = np.zeros(4)
+                step[k] = 1e-6
+                jacobian[:, k] = (residual(x + step) - r) / 1e-6
+            delta = np.linalg.lstsq(jacobian, -r, rcond=None)[0]
+            x = np.minimum(x + np.clip(delta, -0.5, 0.5), math.log(1e13))
+            if np.max(np.abs(delta)) < 1e-9:
+                break
+        return x
+
+    # the pair starts above the band, once with the zero below the pole (a lead) and once above it,
+    # because a start on the wrong side can end with both at the ceiling, cancelled
+    megahertz = np.argmin(np.abs(f - 1e6))
+    gbp = float(np.abs(g[megahertz]) * f[megahertz])
+    starts = [np.log([abs(g[0]), gbp / abs(g[0]), 3 * f[-1], 1.5 * f[-1]]),
+              np.log([abs(g[0]), gbp / abs(g[0]), 1.5 * f[-1], 3 * f[-1]])]
+    x = min((solve(start) for start in starts), key=lambda found: float(np.sum(residual(found) ** 2)))
+    a0, f1, f2, fz = np.exp(x)
+    if not (np.all(np.isfinite([a0, f1, f2, fz])) and f1 < f2 and f1 < fz):
+        raise MeasureError("the amplifier fit did not converge")
     r = residual(x)
     worst_db = float(np.max(np.abs(r[:f.size])) * 20 / math.log(10))
     worst_deg = float(np.max(np.abs(r[f.size:])) * 180 / math.pi)
-    return float(a0), float(a0 * f1), float(f2), worst_db, worst_deg
+    return float(a0), float(a0 * f1), float(f2), float(fz), worst_db, worst_deg
 
 
 def at_frequency(frequency, value, target):
@@ -368,9 +377,9 @@ def main():
     for scope in "ab":
         data = read_wrdata(os.path.join(folder, f"channel_{scope}.txt"), ["vod", "vid", "igate"])
         frequency = data["frequency"]
-        a0, gbp, p2, worst_db, worst_deg = fit_two_pole(frequency, data["vod"] / data["vid"])
+        a0, gbp, p2, zero, worst_db, worst_deg = fit_amplifier(frequency, data["vod"] / data["vid"])
         gate = at_frequency(frequency, data["igate"] / data["vid"], 1e6).imag / (2 * math.pi * 1e6)
-        params["ranges"][scope].update({"a0": a0, "gbp_hz": gbp, "p2_hz": p2})
+        params["ranges"][scope].update({"a0": a0, "gbp_hz": gbp, "p2_hz": p2, "z_hz": zero})
         params["ranges"][scope]["cin_f"] += gate
         closed = read_wrdata(os.path.join(folder, f"closed_{scope}.txt"), ["vod"])
         transistors[scope] = abs(at_frequency(closed["frequency"], closed["vod"], COMPARE_FREQUENCY))
@@ -430,6 +439,7 @@ def main():
         figure(f"a0_{scope}", entry["a0"])
         figure(f"gbp_{scope}_mhz", entry["gbp_hz"] / 1e6)
         figure(f"p2_{scope}_mhz", entry["p2_hz"] / 1e6)
+        figure(f"z_{scope}_mhz", entry["z_hz"] / 1e6)
         figure(f"rf_{scope}_ohm", entry["rf_ohm"])
         figure(f"cr_{scope}_pf", entry["cr_f"] * 1e12)
         figure(f"cin_{scope}_pf", entry["cin_f"] * 1e12)

@@ -53,6 +53,22 @@ def test_time_domain_response_keeps_the_phase(params, tmp_path):
     assert np.degrees(np.angle(response[-1])) < -20
 
 
+def test_state_matrix_gives_the_analytic_transimpedance(params):
+    # i_in enters the summing node, and the amplifier's output is lead v_first + (1 - lead) w
+    for name in "ab":
+        network = params["ranges"][name]
+        element = params["element"]
+        node = element["c0_f"] + element["cwire_f"] + model._cin(params, name) + network["cr_f"]
+        lead = network["p2_hz"] / network["z_hz"]
+        states = model._state_matrix(params, name)
+        drive = np.array([1 / node, 0, 0, 0, 0])
+        output = np.array([0, 0, 0, lead, 1 - lead])
+        for frequency in (100e3, 3e6, 20e6):
+            s = 2j * math.pi * frequency
+            response = output @ np.linalg.solve(s * np.eye(5) - states, drive)
+            assert response == pytest.approx(zt_analytic(params, name, frequency), rel=1e-9)
+
+
 def test_sweep_without_tones_fails(params):
     with pytest.raises(ModelError):
         model.zt_sweep(params, "a", [])

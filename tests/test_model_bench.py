@@ -11,33 +11,42 @@ def sweep(low=1e3, high=1e9, per_decade=20):
     return np.logspace(math.log10(low), math.log10(high), int(per_decade * math.log10(high / low)) + 1)
 
 
-def test_two_pole_fit_known_answer():
+def test_amplifier_fit_known_answer():
     frequency = sweep()
-    gain = bench.two_pole(frequency, 800.0, 80e6 / 800.0, 60e6)
-    a0, gbp, p2, worst_db, worst_deg = bench.fit_two_pole(frequency, gain)
+    gain = bench.amplifier(frequency, 800.0, 80e6 / 800.0, 12e6, 7e6)
+    a0, gbp, p2, zero, worst_db, worst_deg = bench.fit_amplifier(frequency, gain)
     assert a0 == pytest.approx(800.0, rel=1e-3)
     assert gbp == pytest.approx(80e6, rel=1e-3)
-    assert p2 == pytest.approx(60e6, rel=1e-3)
+    assert p2 == pytest.approx(12e6, rel=1e-3)
+    assert zero == pytest.approx(7e6, rel=1e-3)
     assert worst_db < 0.01 and worst_deg < 0.1
 
 
-def test_two_pole_fit_tells_the_poles_apart():
+def test_amplifier_fit_tells_the_pole_from_the_zero_in_both_orders():
     frequency = sweep()
-    slow = bench.fit_two_pole(frequency, bench.two_pole(frequency, 800.0, 1e5, 30e6))
-    fast = bench.fit_two_pole(frequency, bench.two_pole(frequency, 800.0, 1e5, 60e6))
-    assert fast[2] / slow[2] == pytest.approx(2.0, rel=1e-2)
+    for pole, zero in ((12e6, 7e6), (7e6, 12e6)):
+        found = bench.fit_amplifier(frequency, bench.amplifier(frequency, 800.0, 1e5, pole, zero))
+        assert found[2] == pytest.approx(pole, rel=1e-2)
+        assert found[3] == pytest.approx(zero, rel=1e-2)
 
 
-def test_two_pole_fit_of_an_inverted_gain_fails():
+def test_amplifier_fit_of_two_poles_puts_the_zero_far_out():
+    frequency = sweep()
+    found = bench.fit_amplifier(frequency, bench.amplifier(frequency, 800.0, 1e5, 20e6))
+    assert found[2] == pytest.approx(20e6, rel=1e-2)
+    assert found[3] > 1e10
+
+
+def test_amplifier_fit_of_an_inverted_gain_fails():
     frequency = sweep()
     with pytest.raises(MeasureError):
-        bench.fit_two_pole(frequency, -bench.two_pole(frequency, 800.0, 1e5, 60e6))
+        bench.fit_amplifier(frequency, -bench.amplifier(frequency, 800.0, 1e5, 12e6, 7e6))
 
 
-def test_two_pole_fit_needs_points_in_band():
+def test_amplifier_fit_needs_points_in_band():
     frequency = sweep(1e8, 1e9)
     with pytest.raises(MeasureError):
-        bench.fit_two_pole(frequency, bench.two_pole(frequency, 800.0, 1e5, 60e6))
+        bench.fit_amplifier(frequency, bench.amplifier(frequency, 800.0, 1e5, 12e6, 7e6))
 
 
 def test_response_between_points():
