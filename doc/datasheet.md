@@ -55,6 +55,8 @@ The table is printed by `python3 scripts/datasheet_rows.py build/signoff/sahel_e
 | range_ron | ≤ 10 ohm |  | 1.321 ohm (ss_cold) | yes | schematic, switch alone | range_ron |
 | model_range_ratio | 5.72 to 6.32 dB | 6.026 dB | 6.026 dB (tt) | yes | model against extracted | model |
 
+The rows model_err_a_db, model_err_b_db, model_err_a_deg and model_err_b_deg were added after that run, so they are not in the table. Their figures on the schematic are in the section on the real-number model.
+
 The startup bench's ramp and preset cases settle in 2.58 and 3.97 µs at tt, 5.94 and 4.97 µs at ss_cold, 3.65 and 4.73 µs at ss_hot, 2.34 and 5.99 µs at ff_cold, and 3.48 and 3.78 µs at ss_cold_rc_low. Before the sense bypass in rx_cmfb, the ramp case at ss_cold ended in a rail-to-rail common-mode limit cycle and read the whole 18 µs after the start (the design note "Common-mode loop on the extracted core"). The other figures of the same run at tt are a low-frequency transimpedance of 199.7 Ω and 399.6 Ω, an amplifier GBP of 73.7 and 77.7 MHz at 1 MHz (ac) in ranges A and B, and differential loop crossovers of 13.2 and 8.5 MHz and common-mode crossovers of 3.5 and 3.9 MHz (loop).
 
 ## Idle power
@@ -85,7 +87,9 @@ The drawn areas are from `signoff run signoff/rx_fc.toml` and `signoff run signo
 
 model/rx_channel.sv is the channel for chip-level simulation in Icarus (`iverilog -g2012`, real ports). Its ports are i_in (element current into inp, A), v_drive (voltage at the foot of the motional branch, V), range_b, outp and outn (V). Its parameters are written by the model bench at each corner from block simulations, never from the closed-loop transimpedance (the design note "Real-number model of the channel"):
 
-From `signoff sim signoff/sahel_echo.toml model`, with rx_fc and rx_out extracted. GBP and the second pole are a least-squares fit of the loaded gain from 1 kHz to 100 MHz, which is not a two-pole response, and the worst error of that fit is given. k2 and k3 are the output stage's at 3 MHz and 1 Vpp in range A. The range change is the settling of the network current to 1% after a step of the range pin, divided by ln 100.
+The amplifier is A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)) with p1 = 2π·GBP/A0. A0, GBP, p2 and z come from the amplifier opened at the pair gates with the channel's loads (benches/model_channel.sp): the pair gates are driven 1 V apart through the 0 V sources that join them to the summing nodes, both summing nodes are held at ac ground by 1 F, and the outputs drive the range network, the rx_cmfb sense and the 5 pF loads with the common-mode loop closed. The gain vod / (v(gp) − v(gn)) is fitted from 1 kHz to 30 MHz by least squares in log magnitude and phase.
+
+The table below is from `signoff sim signoff/sahel_echo.toml model`, with rx_fc and rx_out extracted, before the amplifier had its zero. Its GBP and second pole are a two-pole fit of the same loaded gain from 1 kHz to 100 MHz, which the model no longer uses, and the worst error of that fit is given. The current fit's parameters on the schematic follow the table. k2 and k3 are the output stage's at 3 MHz and 1 Vpp in range A. The range change is the settling of the network current to 1% after a step of the range pin, divided by ln 100.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ss_cold_rc_low |
 |---|---|---|---|---|---|
@@ -104,7 +108,22 @@ From `signoff sim signoff/sahel_echo.toml model`, with rx_fc and rx_out extracte
 | zt_ratio_db (dB) | 6.026 | 6.022 | 6.023 | 6.025 | 6.022 |
 | Transistors, range B at 3 MHz (Ω) | 418.3 | 435.6 | 452.3 | 371.6 | 373.9 |
 
-The model's transimpedance meets the transistors' at 3 MHz within 0.3 dB at every corner (row model_zt_b), and its ratio of range B to range A at 100 kHz is 6.02 to 6.03 dB (row model_range_ratio). Near the closed-loop bandwidth it departs from the transistors by up to about 2 dB, where the two-pole fit is poorest.
+The amplifier with its zero, from `signoff sim signoff/sahel_echo.toml model --corner CORNER --schematic`, every block schematic, and the model against the transistors of the same run:
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold | ss_cold_rc_low |
+|---|---|---|---|---|---|
+| A0, range A / B | 680 / 814 | 840 / 1101 | 957 / 1226 | 881 / 951 | 677 / 927 |
+| GBP, range A / B (MHz) | 79.3 / 83.3 | 75.9 / 81.3 | 66.0 / 70.0 | 87.7 / 89.7 | 84.8 / 93.3 |
+| Second pole, range A / B (MHz) | 9.15 / 11.97 | 5.11 / 7.32 | 5.86 / 8.09 | 18.78 / 21.49 | 3.75 / 6.11 |
+| Zero, range A / B (MHz) | 6.21 / 7.42 | 3.68 / 4.70 | 3.98 / 4.92 | 11.65 / 12.63 | 3.35 / 5.14 |
+| zt_b_delta_db (dB) | −0.14 | −0.24 | −0.27 | −0.04 | −0.12 |
+| bw_a / bw_b, transistors (MHz) | 8.47 / 6.53 | 7.00 / 5.39 | 6.58 / 5.07 | 10.44 / 8.07 | 12.17 / 8.87 |
+| model_err_a_db / model_err_b_db (dB) | 0.30 / 0.28 | 0.38 / 0.26 | 0.22 / 0.28 | 0.19 / 0.18 | 2.82 / 0.67 |
+| model_err_a_deg / model_err_b_deg (°) | 2.1 / 3.1 | 1.8 / 3.4 | 2.3 / 3.8 | 1.5 / 1.8 | 2.6 / 2.5 |
+
+model_err_a_db and the like are the worst errors of the model's transimpedance against the transistors' from 100 kHz to 1.5 times each range's bandwidth, at 16 tones a range run in Icarus. The project rows hold them within 1 dB and 10°. Range A at ss_cold_rc_low misses the magnitude row (−2.82 dB at 18.3 MHz, the top of its band), and the other corners are within 0.4 dB and 4°. With the two-pole fit the model had been up to 2.1 dB above the transistors near the bandwidth. A copy of the tt parameters with GBP × 0.7 fails all four rows (2.08 dB and 13.5° in range A). The model's transimpedance meets the transistors' at 3 MHz within 0.3 dB at every corner (row model_zt_b), and its ratio of range B to range A at 100 kHz is 6.02 to 6.03 dB (row model_range_ratio).
+
+The model is the differential mode alone and has no common-mode path. It has no rx_cmfb, no input common mode and no input pair, so it cannot show the common-mode loop's behaviour under large signals (the rows tone_cm and tone_cm_1mhz), and its response above about 20 MHz, where the output stage's poles lie, departs from the transistors'.
 
 The long records run on the model with `make model-thd` and `make model-noise`, and are kept in doc/records/ with their command. Each prints its anchor beside the transistors first:
 
@@ -119,7 +138,7 @@ Both records are at tt, from the model bench's parameters of the run above; the 
 
 ![Transimpedance against frequency](zt_frequency.png)
 
-The closed-loop transimpedance from inp to the differential output, from the ac bench at tt (`signoff sim signoff/sahel_echo.toml ac --corner tt`, rx_fc and rx_out extracted) as solid lines, and the model's frequency-domain transimpedance with the parameters of the model bench at tt as dashed lines. The element's series resonance at 3.5 MHz shows in both.
+The closed-loop transimpedance from inp to the differential output, from the ac bench at tt (`signoff sim signoff/sahel_echo.toml ac --corner tt`, rx_fc and rx_out extracted) as solid lines, and the model's frequency-domain transimpedance with the parameters of the model bench at tt as dashed lines. The dashed lines are from the two-pole fit that the model had before its zero, and the plot has not been made again since. The element's series resonance at 3.5 MHz shows in both.
 
 ![Input-referred noise of range B](noise_spectrum.png)
 
