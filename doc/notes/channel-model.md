@@ -1,6 +1,6 @@
 # Real-number model of the channel
 
-model/rx_channel.sv is the channel for chip-level simulation in Icarus (`iverilog -g2012`). It is the differential mode of the channel drawn as one inverting transimpedance stage: the element current enters the summing node, on which sit the element (its Butterworth-van Dyke branches as in benches/cmut.spice) and a further shunt capacitance, and the amplifier output is fed back through Rf ∥ Cr. The amplifier is a two-pole gain with one zero, A(s) = A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)) with p1 = 2π·GBP/A0. Its output w is split into the two sides, each passed through g(u) = u + k2·u² + k3·u³ and limited to the output range, so k2 shows in the output common mode and k3 in the differential output. Noise is an input voltage en at the amplifier input, a white current in at the summing node (it holds 4kT/Rf), and the thermal noise of both elements' motional resistors, each from a seeded Gaussian generator. A range change moves the feedback network, the shunt capacitance and the amplifier's parameters from one range's values to the other's with the range-change time constant. scripts/model.py writes the parameters as an include file, runs Icarus and reads the record. The model's integration is a fourth-order Runge-Kutta step of 250 ps, whose |Zt| agrees with the frequency-domain expression within 0.001 dB at 3 MHz (tests/test_model.py).
+model/rx_channel.sv is the channel for chip-level simulation in Icarus (`iverilog -g2012`). It is the differential mode of the channel drawn as one inverting transimpedance stage: the element current enters the summing node, on which sit the element (its Butterworth-van Dyke branches as in benches/cmut.spice) and a further shunt capacitance, and the amplifier output is fed back through Rf ∥ Cr. The amplifier is a two-pole gain with one zero, A(s) = A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)) with p1 = 2π·GBP/A0. Its output is split into the two sides, each passed through g(u) = u + k2·u² + k3·u³ and limited to the output range, so k2 shows in the output common mode and k3 in the differential output. Noise is an input voltage en at the amplifier input, a white current in at the summing node (it holds 4kT/Rf), and the thermal noise of both elements' motional resistors, each from a seeded Gaussian generator. A range change moves the feedback network, the shunt capacitance and the amplifier's parameters from one range's values to the other's with the range-change time constant. scripts/model.py writes the parameters as an include file, runs Icarus and reads the record. The model's integration is a fourth-order Runge-Kutta step of 250 ps, whose |Zt| agrees with the frequency-domain expression within 0.001 dB at 3 MHz (tests/test_model.py).
 
 ## Parameters from block simulations
 
@@ -18,7 +18,7 @@ en and in are solved from the .noise densities at 300 kHz and 10 MHz. The closed
 
 A0, GBP, p2 and z come from the loaded gain of benches/model_channel.sp alone. The deck instantiates rx_channel_open with the bench's element, dummy element, 5 pF output loads and bias sources, and joins each pair gate to its summing node through a 0 V source (vgp from inp to gp, vgn from inn to gn), so the operating point is the closed channel's. For the gain, the two sources carry +0.5 V and −0.5 V of ac, so the pair sees 1 V differential, while 1 F from inp and from inn to ground holds both summing nodes at ac ground. The outputs then drive the range network Rf ∥ Cr into ac ground, the rx_cmfb sense, the 5 pF loads and the wire estimates, and the common-mode loop stays closed. The elements sit on the held summing nodes and load nothing. The gain is vod / (v(gp) − v(gn)) from 1 kHz to 1 GHz at 20 points a decade in each range, and the gate current i(vgn) − i(vgp) gives the pair's capacitance at 1 MHz, which is added to the summing-node shunt. For the closed-loop run the 1 F capacitors go back to 1 fF and the ac drive moves to the current source at inp.
 
-The loaded gain is not a two-pole response. Between 1 and 10 MHz its phase stays at −80° to −84° while |A|·f rises from 79 to 97 MHz at tt on the schematic, a lead that the Miller branch's zero gives, and above 20 MHz it has the output stage's poles, whose phase passes −180° near 100 MHz. A two-pole fit cannot hold the lead, and a two-pole fit over 1 kHz to 100 MHz put 13° to 17° more lag than the transistors have near the loop's crossover at tt, so the model's closed loop peaked about 2 dB above the transistors' near the bandwidth. The fit therefore has a zero, and it stops at 30 MHz, about three times the differential loop's crossover, because the output stage's poles above it are not held by one pole and one zero. The fit's own worst error over that band is printed (fit_a_worst_db, fit_b_worst_db and their phases) and is 1.1 to 2.3 dB and 3° to 41° over the five corners on the schematic, each at 22 to 28 MHz, where the output poles start.
+The loaded gain is not a two-pole response. Between 1 and 10 MHz its phase stays at −80° to −84° while |A|·f rises from 79 to 97 MHz at tt on the schematic, a lead whose likely source is the zero of the Miller branches' nulling resistors (not isolated by a run), and above 20 MHz it has the output stage's poles, whose phase passes −180° near 100 MHz. A two-pole fit cannot hold the lead, and a two-pole fit over 1 kHz to 100 MHz put 13° to 17° more lag than the transistors have near the loop's crossover at tt, so the model's closed loop peaked about 2 dB above the transistors' near the bandwidth. The fit therefore has a zero, and it stops at 30 MHz, about three times the differential loop's crossover, because the output stage's poles above it are not held by one pole and one zero. The fit's own worst error over that band is printed (fit_a_worst_db, fit_b_worst_db and their phases) and is 1.1 to 2.3 dB and 3° to 41° over the five corners on the schematic, each at 22 to 28 MHz, where the output poles start.
 
 | Corner | A0, range A / B | GBP (MHz) | p2 (MHz) | z (MHz) |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ The loaded gain is not a two-pole response. Between 1 and 10 MHz its phase stays
 | ff_cold | 881 / 951 | 87.7 / 89.7 | 18.78 / 21.49 | 11.65 / 12.63 |
 | ss_cold_rc_low | 677 / 927 | 84.8 / 93.3 | 3.75 / 6.11 | 3.35 / 5.14 |
 
-These are from `signoff sim signoff/sahel_echo.toml model --corner CORNER --schematic`, every block schematic. p2 and z form a lead pair below the crossover, with z below p2, so GBP is the gain-bandwidth product at 1 MHz and GBP·p2/z is the one near the crossover.
+These are from `signoff sim signoff/sahel_echo.toml model --corner CORNER --schematic`, every block schematic. p2 and z form a lead pair below the crossover, with z below p2, so GBP is the gain-bandwidth product near 1 MHz, and |A|·f rises towards GBP·p2/z above p2.
 
 At ff_cold the stage's terms at 3 MHz are both negative (k2 = −0.13 /V, k3 = −0.056 /V²), and the stage's slope would reach zero at 1.80 V per side, beyond the 1.13 V that the outputs can swing. The model stops its linear states just short of that point, so that it cannot latch on the fold.
 
