@@ -64,13 +64,15 @@ From `signoff sim signoff/sahel_echo.toml model --corner CORNER --schematic`, ev
 | ff_cold | 10.44 / 8.07 | −0.19 at 8.0 MHz | +1.5 at 11.2 MHz | −0.18 at 6.4 MHz | +1.8 at 8.8 MHz |
 | ss_cold_rc_low | 12.17 / 8.87 | −2.82 at 18.3 MHz | +2.6 at 18.3 MHz | −0.67 at 13.3 MHz | +2.5 at 6.9 MHz |
 
+At tt with rx_fc and rx_out extracted (`signoff sim signoff/sahel_echo.toml model --corner tt`), the bench gives bw_a 8.50 and bw_b 6.51 MHz, as the ac bench does, and the model is within −0.44 dB at 12.7 MHz and +2.1° at 6.7 MHz in range A and −0.30 dB at 5.3 MHz and +3.5° at 7.2 MHz in range B, with A0 679 / 814, GBP 74.5 / 78.2 MHz, p2 7.94 / 10.34 MHz and z 5.57 / 6.68 MHz, and zt_b_delta_db −0.17 dB. The other corners were not run extracted with the zero.
+
 The two-pole fit over 1 kHz to 100 MHz that the model had before gave +1.80 dB and −14.0° in range A and +2.05 dB and −9.6° in range B at tt, and up to 2.1 dB and 17.9° at the other corners, from the same transistor sweeps (tt, ss_cold and ss_hot from the bench itself, ff_cold and ss_cold_rc_low from the same Icarus sweep on a scratch copy of the parameters with the two-pole fit).
 
 Project rows hold each range's worst error within 1 dB and 10° at every corner (model_err_a_db, model_err_b_db, model_err_a_deg, model_err_b_deg). A model for the chip's simulations should place the bandwidth and the peaking within those figures, and at four corners the model is within 0.4 dB and 4°. Range A at ss_cold_rc_low misses the magnitude row. There the band reaches 18.3 MHz, where the closed loop is already falling steeply, and the error grows from −0.9 dB at the bandwidth to −2.8 dB at the top. The loaded gain's phase there falls from −87° at 3 MHz to −98° at 18 MHz, a lag from the output stage's poles that the fit's lead pair cannot follow. Even the measured loaded gain itself, put in the model's equations in place of the fit, is 0.75 dB off at 18.3 MHz, so part of the miss lies outside the amplifier, in what the model leaves out.
 
 The rows have teeth. A scratch copy of the tt parameters with GBP × 0.7 in both ranges, run through the same Icarus sweep against the same transistor sweep, gives 2.08 dB and 13.5° in range A and 1.92 dB and 11.7° in range B, so it fails all four rows. GBP × 1.3 gives 0.53 dB and 10.9° (A) and 1.03 dB and 12.6° (B), p2 × 0.5 gives 1.93 dB and 33.5° (A), and p2 × 2 gives 1.24 dB and 17.9° (A). At 3 MHz alone the same changes of GBP move range B's transimpedance by only +0.44 and −0.27 dB (the model's frequency-domain expression).
 
-With the comparison the model bench takes 26 s at tt on the schematic, against 13 s before, on a machine shared with other runs. Icarus runs two tones at a time.
+With the comparison the model bench takes 26 s at tt on the schematic, against 13 s before, on a machine shared with other runs. Icarus runs two tones at a time. The extracted run at tt took 278 s, most of it in signoff's extraction of rx_fc and rx_out and the transient of the extracted rx_out.
 
 ## What the model leaves out
 
