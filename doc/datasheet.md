@@ -121,7 +121,7 @@ The amplifier with its zero, from `signoff sim signoff/sahel_echo.toml model --c
 | model_err_a_db / model_err_b_db (dB) | 0.30 / 0.28 | 0.38 / 0.26 | 0.22 / 0.28 | 0.19 / 0.18 | 2.82 / 0.67 |
 | model_err_a_deg / model_err_b_deg (°) | 2.1 / 3.1 | 1.8 / 3.4 | 2.3 / 3.8 | 1.5 / 1.8 | 2.6 / 2.5 |
 
-model_err_a_db and the like are the worst errors of the model's transimpedance against the transistors' from 100 kHz to 1.5 times each range's bandwidth, at 16 tones a range run in Icarus. The project rows hold them within 1 dB and 10°. Range A at ss_cold_rc_low misses the magnitude row (−2.82 dB at 18.3 MHz, the top of its band), and the other corners are within 0.4 dB and 4°. With the two-pole fit the model had been up to 2.1 dB above the transistors near the bandwidth. At tt with rx_fc and rx_out extracted the bench gives 0.44 dB and 2.1° in range A and 0.30 dB and 3.5° in range B, with zt_b_delta_db −0.17 dB; the other corners were not run extracted with the zero. A copy of the tt parameters with GBP × 0.7 fails all four rows (2.08 dB and 13.5° in range A, on the schematic). The model's transimpedance meets the transistors' at 3 MHz within 0.3 dB at every corner (row model_zt_b), and its ratio of range B to range A at 100 kHz is 6.02 to 6.03 dB (row model_range_ratio).
+model_err_a_db and the like are the worst errors of the model's transimpedance against the transistors' from 100 kHz to 1.5 times each range's bandwidth, at 16 tones a range run in Icarus. The project rows hold them within 1 dB and 10°. Range A at ss_cold_rc_low misses the magnitude row (−2.82 dB at 18.3 MHz, the top of its band), and the other corners are within 0.4 dB and 4°. With the two-pole fit the model had been up to 2.1 dB above the transistors near the bandwidth. At tt with rx_fc and rx_out extracted the bench gives 0.44 dB and 2.1° in range A and 0.30 dB and 3.5° in range B, with zt_b_delta_db −0.17 dB. The other corners were not run extracted with the zero. A copy of the tt parameters with GBP × 0.7 fails all four rows (2.08 dB and 13.5° in range A, on the schematic). The model's transimpedance meets the transistors' at 3 MHz within 0.3 dB at every corner (row model_zt_b), and its ratio of range B to range A at 100 kHz is 6.02 to 6.03 dB (row model_range_ratio).
 
 The model is the differential mode alone and has no common-mode path. It has no rx_cmfb, no input common mode and no input pair, so it cannot show the common-mode loop's behaviour under large signals (the rows tone_cm and tone_cm_1mhz), and its response above about 20 MHz, where the output stage's poles lie, departs from the transistors'.
 
