@@ -32,6 +32,7 @@ SETTLE_TIME_CONSTANTS = 12
 ZT_AMPLITUDE_A = 10e-6
 ZT_WINDOW_S = 1e-6
 ZT_SAMPLES_PER_PERIOD = 200
+ZT_WORKERS = 2
 
 THD_FREQUENCY = 3e6
 THD_PERIODS = 6
@@ -58,7 +59,8 @@ NOISE_FREQUENCIES = [mantissa * 10.0 ** exponent for exponent in range(5, 8)
 
 POSITIVE = ["vcm_v", "element.c0_f", "element.cwire_f", "element.r0_ohm", "element.l0_h", "element.c1_f",
             "out_min_v", "out_max_v", "tau_range_s", "en_v_rthz", "in_a_rthz"]
-POSITIVE += [f"ranges.{name}.{key}" for name in RANGES for key in ("a0", "gbp_hz", "p2_hz", "rf_ohm", "cr_f")]
+POSITIVE += [f"ranges.{name}.{key}" for name in RANGES
+             for key in ("a0", "gbp_hz", "p2_hz", "z_hz", "rf_ohm", "cr_f")]
 NUMBERS = ["temp_c", "k2_per_v", "k3_per_v2"]
 
 
@@ -177,7 +179,8 @@ def _gain(params, name, s):
     amplifier = _range(params, name)
     first = 2 * math.pi * amplifier["gbp_hz"] / amplifier["a0"]
     second = 2 * math.pi * amplifier["p2_hz"]
-    return amplifier["a0"] / ((1 + s / first) * (1 + s / second))
+    zero = 2 * math.pi * amplifier["z_hz"]
+    return amplifier["a0"] * (1 + s / zero) / ((1 + s / first) * (1 + s / second))
 
 
 def zt_analytic(params, name, frequency):
@@ -221,20 +224,28 @@ def fit_noise(params, name, f1, s1, f2, s2):
 # time domain
 
 def _state_matrix(params, name):
-    # states v, i_motional, v_c1, v_first, w of the model, linearized at rest
+    # states v, i_motional, v_c1, v_first, w of the model, linearized at rest; the amplifier's output is
+    # w + lead (v_first - w), and cr carries the node's share of its slope
     element = params["element"]
     network = _range(params, name)
     first = 2 * math.pi * network["gbp_hz"] / network["a0"]
     second = 2 * math.pi * network["p2_hz"]
+    lead = network["p2_hz"] / network["z_hz"]
     conductance = 1 / network["rf_ohm"]
     node = element["c0_f"] + element["cwire_f"] + _cin(params, name) + network["cr_f"]
     cr = network["cr_f"]
-    return np.array([
-        [-conductance / node, -1 / node, 0, -cr * second / node, (cr * second - conductance) / node],
-        [1 / element["l0_h"], -element["r0_ohm"] / element["l0_h"], -1 / element["l0_h"], 0, 0],
-        [0, 1 / element["c1_f"], 0, 0, 0],
+    dynamics = np.array([
         [first * network["a0"], 0, 0, -first, 0],
         [0, 0, 0, second, -second],
+    ])
+    output = np.array([0, 0, 0, lead, 1 - lead])
+    slope = lead * dynamics[0] + (1 - lead) * dynamics[1]
+    summing = (-conductance * (output + np.array([1, 0, 0, 0, 0])) - cr * slope - np.array([0, 1, 0, 0, 0])) / node
+    return np.vstack([
+        summing,
+        [1 / element["l0_h"], -element["r0_ohm"] / element["l0_h"], -1 / element["l0_h"], 0, 0],
+        [0, 1 / element["c1_f"], 0, 0, 0],
+        dynamics,
     ])
 
 
@@ -266,6 +277,7 @@ def model_values(params, noise=False, seed=1, overrides=None):
         values[f"a0_{name}"] = network["a0"]
         values[f"gbp_{name}_hz"] = network["gbp_hz"]
         values[f"p2_{name}_hz"] = network["p2_hz"]
+        values[f"z_{name}_hz"] = network["z_hz"]
         values[f"rf_{name}_ohm"] = network["rf_ohm"]
         values[f"cr_{name}_f"] = network["cr_f"]
         values[f"cin_{name}_f"] = _cin(params, name)
@@ -380,23 +392,45 @@ def _sample_interval(step_s, frequency, per_period):
     return step_s * max(1, math.floor(1 / (frequency * per_period * step_s)))
 
 
-def zt_model(params, name, frequency, amplitude=ZT_AMPLITUDE_A, folder=None, step_s=STEP_S):
-    """|vod / i_in| of the model for a sine into i_in, over whole periods after settling."""
+def zt_response(params, name, frequency, amplitude=ZT_AMPLITUDE_A, folder=None, step_s=STEP_S):
+    """Complex vod / i_in of the model for a sine into i_in, over whole periods after settling."""
     periods = max(1, math.ceil(ZT_WINDOW_S * frequency))
-    start = settle_time(params, name)
+    start = math.ceil(settle_time(params, name) / step_s) * step_s
     stop = start + periods / frequency
     sample_s = _sample_interval(step_s, frequency, ZT_SAMPLES_PER_PERIOD)
     with _Folder(folder) as work:
         record = simulate(params, name, work, "current", frequency, amplitude, stop + 2 * sample_s,
                           start - 2 * sample_s, sample_s, step_s)
+
+    # each line is written a quarter step after a model step, and i_in last changed half a step before
+    # that step, so each signal is timed at its own update to keep the phase within a small fraction of a step
     try:
-        output = tone(record["time"], record["vod"], frequency, start, stop)
-        current = tone(record["time"], record["i_in"], frequency, start, stop)
+        output = tone(record["time"] - 0.25 * step_s, record["vod"], frequency, start, stop)
+        current = tone(record["time"] - 0.75 * step_s, record["i_in"], frequency, start, stop)
     except MeasureError as error:
         raise ModelError(f"zt at {frequency:g} Hz: {error}") from error
     if abs(current) == 0:
         raise ModelError(f"zt at {frequency:g} Hz: no input current")
-    return abs(output / current)
+    return complex(output / current)
+
+
+def zt_model(params, name, frequency, amplitude=ZT_AMPLITUDE_A, folder=None, step_s=STEP_S):
+    """|vod / i_in| of the model for a sine into i_in."""
+    return abs(zt_response(params, name, frequency, amplitude, folder, step_s))
+
+
+def zt_sweep(params, name, frequencies, amplitude=ZT_AMPLITUDE_A, folder=None, workers=ZT_WORKERS):
+    """Complex vod / i_in at each frequency, one Icarus run per tone in folders of their own."""
+    frequencies = [float(frequency) for frequency in frequencies]
+    if not frequencies:
+        raise ModelError("no frequencies to sweep")
+    with _Folder(folder) as work:
+        def one(index):
+            return zt_response(params, name, frequencies[index], amplitude,
+                               os.path.join(work, f"{name}_tone_{index}"))
+
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+            return np.array(list(pool.map(one, range(len(frequencies)))))
 
 
 def thd_model(params, frequency=THD_FREQUENCY, vpp=THD_ANCHOR_VPP, folder=None, step_s=STEP_S):
