@@ -11,8 +11,10 @@ THD_RUN ?= build/signoff/sahel_echo.sim.thd/spec/thd/tt
 OVERLOAD_CORNERS := tt ss_cold ff_cold
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/rx_*.py))
+MERGED := $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUTS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test pytest layout layout-plots signoff echo model-thd model-noise overload datasheet-plots clean
+.PHONY: test pytest layout extract layout-plots signoff echo model-thd model-noise overload datasheet-plots clean
 
 test: pytest layout signoff
 
@@ -30,14 +32,28 @@ build/gds/%.gds: layout/%.py $(filter-out layout/rx_%.py,$(wildcard layout/*.py)
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py $@
 
+# the drawn blocks as the benches simulate them: magic's merge of parallel fingers, with the
+# junctions and mismatch multipliers of the fingers, checked net by net against the unmerged netlist
+extract: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds cells/%.spice scripts/extract_merged.tcl scripts/merged_extraction.py
+	rm -rf build/merged/$* && mkdir -p build/merged/$*
+	cd build/merged/$* && CELL=$* GDS=$(CURDIR)/$< magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/scripts/extract_merged.tcl > extract.log 2>&1
+	grep -q "^EXTRACTION FINISHED" build/merged/$*/extract.log || { tail build/merged/$*/extract.log; exit 1; }
+	$(PYTHON) scripts/merged_extraction.py build $* cells/$*.spice build/merged/$*/merged.spice \
+		build/merged/$*/unmerged.spice $@.new build/merged/$*/unmerged.named.spice
+	$(PYTHON) scripts/merged_extraction.py check $@.new build/merged/$*/unmerged.named.spice
+	mv $@.new $@
+
 layout-plots: $(LAYOUTS)
 	for gds in $(LAYOUTS); do cell=$$(basename $$gds .gds); \
 		$(PYTHON_EXE) scripts/plot_layout.py $$gds $$cell doc/$${cell}_layout.png 800 || exit 1; done
 
-signoff: $(VENV)/ready layout
+signoff: $(VENV)/ready layout extract
 	set -e; for config in $(CONFIGS); do $(RUN) signoff run $$config; done
 
-echo: $(VENV)/ready
+echo: $(VENV)/ready extract
 	$(RUN) signoff sim signoff/sahel_echo.toml echo --corner tt
 	$(RUN) python scripts/plot_echo.py $(ECHO_RUN) doc/echo_tt.png
 
@@ -46,10 +62,10 @@ datasheet-plots: $(VENV)/ready
 	$(RUN) python scripts/plot_datasheet.py $(AC_RUN) $(NOISE_RUN) $(MODEL_RUN) doc/records/model_noise_tt.csv doc
 
 # long records on the model, with the transistors' figures at tt beside them
-$(MODEL_RUN)/model_params.json: | $(VENV)/ready layout
+$(MODEL_RUN)/model_params.json: | $(VENV)/ready layout extract
 	$(RUN) signoff sim signoff/sahel_echo.toml model --corner tt
 
-$(THD_RUN)/post.log: | $(VENV)/ready layout
+$(THD_RUN)/post.log: | $(VENV)/ready layout extract
 	$(RUN) signoff sim signoff/sahel_echo.toml thd --corner tt
 
 model-thd: $(MODEL_RUN)/model_params.json $(THD_RUN)/post.log
@@ -64,7 +80,7 @@ model-noise: $(MODEL_RUN)/model_params.json
 		$$(cat $(MODEL_RUN)/noise_anchors.txt) --out doc/records/model_noise_tt.md
 
 # range B at three times full scale, on the transistors; a failing corner does not stop the others
-overload: $(VENV)/ready layout
+overload: $(VENV)/ready layout extract
 	mkdir -p build/overload
 	status=0; for corner in $(OVERLOAD_CORNERS); do \
 		$(RUN) signoff sim records/sahel_echo_records.toml overload --corner $$corner \
