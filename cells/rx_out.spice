@@ -21,6 +21,17 @@ xnrep_float vbabn vbabn replica_n vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=2 ad=5
 xnrep_out replica_n replica_n vss vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16
 xcrep_n vbabn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
+* source cascode gate bias
+* the l=0.5 cascodes need their gates about 0.3 V below the vbpc of rx_bias, which is made for l=0.15
+* cascodes. two n_units pull a unit's current through each half's replica of the cascode, at the
+* cascode's own density, under a long pfet in triode. this keeps 0.24 to 0.29 V on the source units at
+* every corner, over 3 times their saturation voltage.
+xnrep_casc vbpcl vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xprep_casc_p vbpcl vbpcl casc_top_p vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=3 ad=15.4657 as=15.4657 pd=107.82 ps=107.82
+xprep_top_p casc_top_p vbpcl vdd vdd sky130_fd_pr__pfet_01v8 w=26.665 l=5 nf=1 ad=7.7329 as=7.7329 pd=53.91 ps=53.91
+xprep_casc_n vbpcl vbpcl casc_top_n vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=3 ad=15.4657 as=15.4657 pd=107.82 ps=107.82
+xprep_top_n casc_top_n vbpcl vdd vdd sky130_fd_pr__pfet_01v8 w=26.665 l=5 nf=1 ad=7.7329 as=7.7329 pd=53.91 ps=53.91
+
 * outp output devices
 * the pfet is wide and low in current density so that its gate bias stack fits 1.62 V at ss_cold
 xpout_p outp op vdd vdd sky130_fd_pr__pfet_01v8 w=8000 l=0.15 nf=292 ad=1159.91 as=1175.79 pd=8084.02 ps=8194.76
@@ -33,10 +44,11 @@ xpfloat_p gn_p vbabp op op sky130_fd_pr__pfet_01v8 w=3600 l=0.15 nf=131 ad=525.9
 xnfloat_p op vbabn gn_p vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=14 ad=52.2014 as=59.6587 pd=364.07 ps=416.08
 
 * outp control source and sink, 20 units each
-* the source cascode is two unit widths per unit and the sink cascode a quarter, which leaves about
-* 0.23 V and 0.14 V on the units and matches source and sink within about 2 %.
-xpsource_p source_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=30 ad=115.993 as=119.859 pd=808.65 ps=835.605
-xpcasc_p op vbpc source_p vdd sky130_fd_pr__pfet_01v8 w=1600 l=0.5 nf=59 ad=235.944 as=235.944 pd=1644.6 ps=1644.6
+* the source units are 3 % wider than 20 p_units to make up for their lower drain voltage against the
+* diode reference in rx_bias. the sink cascode is a quarter of the unit width and leaves the n_units
+* 0.17 to 0.25 V.
+xpsource_p source_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=824 l=0.5 nf=30 ad=119.48 as=123.46 pd=832.7 ps=860.45
+xpcasc_p op vbpcl source_p vdd sky130_fd_pr__pfet_01v8 w=1600 l=0.5 nf=59 ad=235.944 as=235.944 pd=1644.6 ps=1644.6
 xncasc_p gn_p vbnc sink_p vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
 xnsink_p sink_p vbn vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
 
@@ -55,8 +67,8 @@ xpfloat_n gn_n vbabp on on sky130_fd_pr__pfet_01v8 w=3600 l=0.15 nf=131 ad=525.9
 xnfloat_n on vbabn gn_n vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=14 ad=52.2014 as=59.6587 pd=364.07 ps=416.08
 
 * outn control source and sink
-xpsource_n source_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=30 ad=115.993 as=119.859 pd=808.65 ps=835.605
-xpcasc_n on vbpc source_n vdd sky130_fd_pr__pfet_01v8 w=1600 l=0.5 nf=59 ad=235.944 as=235.944 pd=1644.6 ps=1644.6
+xpsource_n source_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=824 l=0.5 nf=30 ad=119.48 as=123.46 pd=832.7 ps=860.45
+xpcasc_n on vbpcl source_n vdd sky130_fd_pr__pfet_01v8 w=1600 l=0.5 nf=59 ad=235.944 as=235.944 pd=1644.6 ps=1644.6
 xncasc_n gn_n vbnc sink_n vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
 xnsink_n sink_n vbn vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
 

@@ -11,7 +11,7 @@ SIZES = {
     "nout": (4000, 0.15),
     "pfloat": (3600, 0.15),
     "nfloat": (360, 1),
-    "psource": (800, 0.5),
+    "psource": (824, 0.5),
     "pcasc": (1600, 0.5),
     "ncasc": (50, 0.5),
     "nsink": (200, 1),
@@ -21,6 +21,9 @@ SIZES = {
     "nrep_sink": (20, 1),
     "nrep_float": (40, 1),
     "nrep_out": (34, 0.15),
+    "prep_casc": (80, 0.5),
+    "prep_top": (26.665, 5),
+    "nrep_casc": (20, 1),
     "cmiller": (44, 44),
     "crep": (32, 32),
     "rzero": (5.73, 52.9),
@@ -42,6 +45,9 @@ INSTANCES = {
     "nrep_sink": ["xnrep_sink"],
     "nrep_float": ["xnrep_float"],
     "nrep_out": ["xnrep_out"],
+    "prep_casc": ["xprep_casc_p", "xprep_casc_n"],
+    "prep_top": ["xprep_top_p", "xprep_top_n"],
+    "nrep_casc": ["xnrep_casc"],
     "cmiller": ["xcmiller_p1", "xcmiller_p2", "xcmiller_n1", "xcmiller_n2"],
     "crep": ["xcrep_p", "xcrep_n"],
     "rzero": ["xrzero_p1", "xrzero_p2", "xrzero_n1", "xrzero_n2"],
@@ -65,6 +71,7 @@ BOTTOM_GAP = 0.4   # diffusion to the tap stripe below
 TOP_GAP = 0.95     # diffusion to the tap stripe above, with the gate bus in between
 BAND_PITCH = BOTTOM_GAP + TAP_H + TOP_GAP
 CHANNEL = 7.0      # half-width of the centre channel for the shared trunks
+X_VBPCL = 5.6      # trunk from the cascode bias sink to the cascode gates
 SEG_GAP = 1.0
 WELL_GAP = 3.0     # between segments in separate wells of one row
 
@@ -74,7 +81,8 @@ REACH = 14.6
 FINGER_MAX = 2 * REACH - (TOP_GAP + (TAP_H - 0.17) / 2) - (BOTTOM_GAP + (TAP_H - 0.17) / 2)
 
 SIDE_N = {"outp": "outn", "op": "on", "gn_p": "gn_n", "source_p": "source_n", "sink_p": "sink_n",
-          "comp_p1": "comp_n1", "comp_p2": "comp_n2"}
+          "comp_p1": "comp_n1", "comp_p2": "comp_n2",
+          "casc_top_p": "casc_top_n"}
 
 
 def grid(value):
@@ -367,7 +375,7 @@ def build(cv):
     nout = Segment("nout", "n", alternating("vss", "outp", nf["nout"]), "gn_p", x1=-CHANNEL)
     nrep_out = Segment("nrep_out", "n", alternating("vss", "replica_n", nf["nrep_out"]), "replica_n", xc=0)
 
-    nrep_sink = Segment("nrep_sink", "n", ["vss", "vbabp"], "vbn", xc=0)
+    nrep_sink = Segment("nrep_sink", "n", ["vbabp", "vss", "vbpcl"], "vbn", xc=0, share=2)
     sink_nets = interleaved("vss", ["sink_p", "sink_n"], nf["nsink"] // 2)
     sink_a = Segment("nsink", "n", sink_nets, "vbn", x1=nrep_sink.x0 - SEG_GAP)
     sink_b = Segment("nsink", "n", sink_nets, "vbn", x0=nrep_sink.x1 + SEG_GAP)
@@ -375,7 +383,10 @@ def build(cv):
 
     psource = Segment("psource", "p", interleaved("vdd", ["source_p", "source_n"], nf["psource"]), "vbp",
                       xc=0, share=2)
-    pcasc = Segment("pcasc", "p", alternating("source_p", "op", nf["pcasc"]), "vbpc", x1=psource.x0 - SEG_GAP)
+    pcasc = Segment("pcasc", "p", alternating("source_p", "op", nf["pcasc"]), "vbpcl", x1=psource.x0 - SEG_GAP)
+    prep_casc = Segment("prep_casc", "p", alternating("casc_top_p", "vbpcl", nf["prep_casc"]), "vbpcl",
+                        x1=pcasc.x0 - SEG_GAP)
+    prep_top = Segment("prep_top", "p", ["vdd", "casc_top_p"], "vbpcl", x1=prep_casc.x0 - SEG_GAP)
 
     # op and gn_p each run down one trunk, which the floating pair sits under
     x_op = pcasc.x1 - 1.5
@@ -397,7 +408,8 @@ def build(cv):
     band6 = Band(band7.y + band7.w + BAND_PITCH, [ncasc, sink_a, nrep_sink, sink_b, ncasc.mirrored()], 4)
     band5 = Band(band6.y + band6.w + BAND_PITCH, [nfloat, nrep_float, nfloat.mirrored()], 2)
     band4 = Band(band5.top_tap + 2 * TAP_H + 1.0 + BOTTOM_GAP, [pfloat, prep_float, pfloat.mirrored()], 2)
-    band3 = Band(band4.top_tap + 2 * TAP_H + 2.0 + BOTTOM_GAP, [pcasc, psource, pcasc.mirrored()], 4)
+    band3 = Band(band4.top_tap + 2 * TAP_H + 2.0 + BOTTOM_GAP,
+                 [prep_top, prep_casc, pcasc, psource, pcasc.mirrored(), prep_casc.mirrored(), prep_top.mirrored()], 4)
     band2 = Band(band3.y + band3.w + BAND_PITCH, [pout2, prep_source, pout2.mirrored()], 2)
     band1 = Band(band2.y + band2.w + BAND_PITCH, [pout1, prep_out, pout1.mirrored()], 2)
 
@@ -405,7 +417,8 @@ def build(cv):
                + [(1, "replica_n", -edge, edge)],
                mirror([("gn_p", nout.x0, nout.x1)]) + [("replica_n", -edge, edge)])
     band6.draw(cv, mirror([(1, "gn_p", x_gn - 0.6, ncasc.x1)])
-               + [(0, "vss", sink_a.x0, sink_b.x1), (1, "vbabp", -1.5, nrep_sink.x1 + 0.1),
+               + [(0, "vss", sink_a.x0, sink_b.x1), (1, "vbabp", nrep_sink.x0 - 0.1, -0.4),
+                  (1, "vbpcl", 0.1, X_VBPCL + 0.7),
                   (2, "sink_p", ncasc.x0, sink_b.x1), (3, "sink_n", sink_a.x0, -ncasc.x0)],
                mirror([("vbnc", ncasc.x0, ncasc.x1)]) + [("vbn", sink_a.x0, sink_b.x1)])
     band5.draw(cv, mirror([(0, "gn_p", nfloat.x0, nfloat.x1), (1, "op", nfloat.x0, nfloat.x1)])
@@ -414,16 +427,23 @@ def build(cv):
     band4.draw(cv, mirror([(0, "op", pfloat.x0, pfloat.x1), (1, "gn_p", pfloat.x0, pfloat.x1)])
                + [(0, "replica_p", prep_float.x0, prep_float.x1), (1, "vbabp", prep_float.x0, prep_float.x1)],
                [("vbabp", pfloat.x0, -pfloat.x0)])
-    band3.draw(cv, mirror([(3, "op", pcasc.x0, pcasc.x1)])
+    band3.draw(cv, mirror([(3, "op", pcasc.x0, pcasc.x1), (0, "casc_top_p", prep_top.x0, prep_casc.x1),
+                           (1, "vbpcl", prep_casc.x0, prep_casc.x1)])
                + [(0, "vdd", psource.x0, psource.x1), (1, "source_p", pcasc.x0, psource.x1),
                   (2, "source_n", psource.x0, -pcasc.x0)],
-               mirror([("vbpc", pcasc.x0, pcasc.x1)]) + [("vbp", psource.x0, psource.x1)])
+               mirror([("vbpcl", prep_top.x0, pcasc.x1)]) + [("vbp", psource.x0, psource.x1)])
     band2.draw(cv, mirror([(0, "vdd", pout2.x0, 0), (1, "outp", pout2.x0, pout2.x1)])
                + [(1, "vbabn", -edge, edge)],
                mirror([("op", pout2.x0, pout2.x1)]) + [("vbp", -edge, edge)])
     band1.draw(cv, mirror([(0, "vdd", pout1.x0, 0), (1, "outp", pout1.x0, pout1.x1)])
                + [(1, "replica_p", -edge, edge)],
                mirror([("op", pout1.x0, pout1.x1)]) + [("replica_p", -edge, edge)])
+
+    # the triode pfet's source reaches the n-tap stripe below its row
+    for seg in (prep_top, band3.segments[-1]):
+        for xc, net, _ in seg.stripes:
+            if net == "vdd":
+                cv.box("m1", xc - 0.13, band3.bottom_tap + 0.1, xc + 0.13, band3.y + 0.5)
 
     # tap stripes; rows next to each other share one
     def span(*bands):
@@ -488,16 +508,16 @@ def build(cv):
             cv.box("m4", head[0], head[1], -sign * (x_trunk + 0.6), head[3], net=name(net))
 
     # bias lines across the halves in metal4
-    x_vbpc = pcasc.x0 + 1.0
+    x_vbpc = (prep_casc.x0 + prep_casc.x1) / 2
     x_vbnc = (ncasc.x0 + ncasc.x1) / 2
-    cv.box("m4", x_vbpc - 0.6, band3.gate_y, -x_vbpc + 0.6, band3.gate_y + 0.6, net="vbpc")
+    cv.box("m4", x_vbpc - 0.6, band3.gate_y, -x_vbpc + 0.6, band3.gate_y + 0.6, net="vbpcl")
     cv.box("m4", x_vbnc - 0.6, band6.gate_y, -x_vbnc + 0.6, band6.gate_y + 0.6, net="vbnc")
 
     # trunks
     trunks = [("replica_p", -4.0), ("vbabn", -2.4), ("vbabp", -0.8), ("replica_n", 0.8), ("vbp", 2.4),
-              ("vbn", 4.0)]
+              ("vbn", 4.0), ("vbpcl", X_VBPCL)]
     trunks = [(net, x, 0.6) for net, x in trunks]
-    side = [("op", x_op, 0.6), ("gn_p", x_gn, 0.6), ("vbpc", x_vbpc, 0.6), ("vbnc", x_vbnc, 0.6),
+    side = [("op", x_op, 0.6), ("gn_p", x_gn, 0.6), ("vbpcl", x_vbpc, 0.6), ("vbnc", x_vbnc, 0.6),
             ("vdd", x_power, 2.0), ("vss", x_power, 2.0)]
     x = x_op - 7.0
     column = 0
@@ -524,7 +544,9 @@ def build(cv):
                    ("vss", x_power), ("vbp", 2.4), ("vbn", 4.0)):
         lo, hi = ends[(net, x)]
         cv.label("m3", net, x, (lo + hi) / 2)
-    cv.label("m4", "vbpc", 0, band3.gate_y + 0.3)
+    # vbpc has no device left in this block, but stays a port of it
+    cv.box("m4", -0.5, band3.gate_y + 1.5, 0.5, band3.gate_y + 2.5)
+    cv.label("m4", "vbpc", 0, band3.gate_y + 2.0)
     cv.label("m4", "vbnc", 0, band6.gate_y + 0.3)
 
 
