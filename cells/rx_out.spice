@@ -10,8 +10,11 @@
 * the pfet replicas run below the density of the devices they copy, which offsets the drain-induced
 * threshold shift of the output pfet at tt. both pfets sit in their own wells tied to source to
 * keep vbabp above the sink knee at ss_cold.
-xprep_out replica_p replica_p vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=6 ad=23.1986 as=30.9314 pd=161.73 ps=215.64
-xprep_float vbabp vbabp replica_p replica_p sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=37 ad=148.908 as=148.908 pd=1037.97 ps=1037.97
+* the four pfets of this loop are l=0.16. the threshold shift of the output and floating pfets grows
+* with vdd, and at l=0.15 it let the quiescent current reach 8.9 mA per side at ff_cold. l=0.16 halves
+* that and leaves vbabp 0.19 V at ss_cold, where l=0.18 left only 0.10 V.
+xprep_out replica_p replica_p vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.16 nf=6 ad=23.1986 as=30.9314 pd=161.73 ps=215.64
+xprep_float vbabp vbabp replica_p replica_p sky130_fd_pr__pfet_01v8 w=1000 l=0.16 nf=37 ad=148.908 as=148.908 pd=1037.97 ps=1037.97
 xnrep_sink vbabp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcrep_p vdd vbabp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
@@ -23,30 +26,34 @@ xcrep_n vbabn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * source cascode gate bias
 * the l=0.5 cascodes need their gates about 0.3 V below the vbpc of rx_bias, which is made for l=0.15
-* cascodes. two n_units pull a unit's current through each half's replica of the cascode, at the
-* cascode's own density, under a long pfet in triode. this keeps 0.24 to 0.29 V on the source units at
-* every corner, over 3 times their saturation voltage.
+* cascodes, and on vbpc the source units sat in triode. each half's replica stacks a copy of one unit's
+* share of its cascode on a long pfet in triode, which keeps 0.24 to 0.29 V on the source units at
+* every corner (saturation voltage 71 to 86 mV).
+* two n_units, one unit's current for each half
 xnrep_casc vbpcl vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 80 um is one unit's share of the 1600 um cascode
 xprep_casc_p vbpcl vbpcl casc_top_p vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=3 ad=15.4657 as=15.4657 pd=107.82 ps=107.82
+* w/l of 5.3 sets the drop, one finger as tall as the cascode row's
 xprep_top_p casc_top_p vbpcl vdd vdd sky130_fd_pr__pfet_01v8 w=26.665 l=5 nf=1 ad=7.7329 as=7.7329 pd=53.91 ps=53.91
 xprep_casc_n vbpcl vbpcl casc_top_n vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=3 ad=15.4657 as=15.4657 pd=107.82 ps=107.82
 xprep_top_n casc_top_n vbpcl vdd vdd sky130_fd_pr__pfet_01v8 w=26.665 l=5 nf=1 ad=7.7329 as=7.7329 pd=53.91 ps=53.91
 
 * outp output devices
 * the pfet is wide and low in current density so that its gate bias stack fits 1.62 V at ss_cold
-xpout_p outp op vdd vdd sky130_fd_pr__pfet_01v8 w=8000 l=0.15 nf=292 ad=1159.91 as=1175.79 pd=8084.02 ps=8194.76
+xpout_p outp op vdd vdd sky130_fd_pr__pfet_01v8 w=8000 l=0.16 nf=292 ad=1159.91 as=1175.79 pd=8084.02 ps=8194.76
 xnout_p outp gn_p vss vss sky130_fd_pr__nfet_01v8 w=4000 l=0.15 nf=146 ad=579.953 as=587.897 pd=4042.01 ps=4097.38
 
 * outp floating pair
 * the l=1 nfet sets the quiescent current. the floating pfet is wide so that gn_p follows op and the
-* output nfet takes its share of the sinking, at the cost of a wider quiescent spread over corners.
-xpfloat_p gn_p vbabp op op sky130_fd_pr__pfet_01v8 w=3600 l=0.15 nf=131 ad=525.967 as=525.967 pd=3665.64 ps=3665.64
+* output nfet takes its share of the sinking. it carries 12 % of the control current at ss_cold and
+* 60 % at ff_cold, and a narrower one costs range a distortion at ss_cold_rc_low.
+xpfloat_p gn_p vbabp op op sky130_fd_pr__pfet_01v8 w=3600 l=0.16 nf=131 ad=525.967 as=525.967 pd=3665.64 ps=3665.64
 xnfloat_p op vbabn gn_p vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=14 ad=52.2014 as=59.6587 pd=364.07 ps=416.08
 
 * outp control source and sink, 20 units each
 * the source units are 3 % wider than 20 p_units to make up for their lower drain voltage against the
-* diode reference in rx_bias. the sink cascode is a quarter of the unit width and leaves the n_units
-* 0.17 to 0.25 V.
+* diode reference in rx_bias, so source and sink agree within 4 % at every corner. the sink cascode is
+* a quarter of the unit width and leaves the n_units 0.17 to 0.24 V.
 xpsource_p source_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=824 l=0.5 nf=30 ad=119.48 as=123.46 pd=832.7 ps=860.45
 xpcasc_p op vbpcl source_p vdd sky130_fd_pr__pfet_01v8 w=1600 l=0.5 nf=59 ad=235.944 as=235.944 pd=1644.6 ps=1644.6
 xncasc_p gn_p vbnc sink_p vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
@@ -59,11 +66,11 @@ xrzero_p2 gn_p comp_p2 vss sky130_fd_pr__res_high_po w={rz_w} l={rz_l}
 xcmiller_p2 comp_p2 outp sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_l}
 
 * outn output devices
-xpout_n outn on vdd vdd sky130_fd_pr__pfet_01v8 w=8000 l=0.15 nf=292 ad=1159.91 as=1175.79 pd=8084.02 ps=8194.76
+xpout_n outn on vdd vdd sky130_fd_pr__pfet_01v8 w=8000 l=0.16 nf=292 ad=1159.91 as=1175.79 pd=8084.02 ps=8194.76
 xnout_n outn gn_n vss vss sky130_fd_pr__nfet_01v8 w=4000 l=0.15 nf=146 ad=579.953 as=587.897 pd=4042.01 ps=4097.38
 
 * outn floating pair
-xpfloat_n gn_n vbabp on on sky130_fd_pr__pfet_01v8 w=3600 l=0.15 nf=131 ad=525.967 as=525.967 pd=3665.64 ps=3665.64
+xpfloat_n gn_n vbabp on on sky130_fd_pr__pfet_01v8 w=3600 l=0.16 nf=131 ad=525.967 as=525.967 pd=3665.64 ps=3665.64
 xnfloat_n on vbabn gn_n vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=14 ad=52.2014 as=59.6587 pd=364.07 ps=416.08
 
 * outn control source and sink
