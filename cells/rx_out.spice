@@ -2,7 +2,7 @@
 .subckt rx_out vdd vss op on outp outn vbp vbpc vbnc vbn
 
 * miller branch values, shared by all four branches (3.9 pF, 3.0 kohm)
-* the zero sits near 14 MHz, below the output pole, so the slow corner with low passives keeps 54 degrees
+* the zero sits near 14 MHz, below the output pole, so the slow corner with low passives keeps 53 degrees
 * the nulling resistor is a single strip at one of the kit's drawn widths (3.07 kohm)
 .param cc_w=44 cc_l=44 rz_w=5.73 rz_l=52.9
 

@@ -6,11 +6,16 @@ stack has to fit into 1.62 V at ss_cold. At l = 0.15 um and 2.5 uA/um the pfet n
 almost no drain voltage.
 
 The output pfet was therefore widened to 8000 um (0.31 uA/um at 2.5 mA), and the floating pfet and its
-replica run at 0.02 to 0.03 uA/um. Each of these pfets sits in its own well tied to its source. The
-resulting margins at ss_cold are listed below.
+replica run at 0.02 to 0.03 uA/um. Each of these pfets sits in its own well tied to its source.
 
-| Quantity at ss_cold | Value |
-|---|---|
-| vbabp (drain of the replica sink) | 0.25 V |
-| Floating pair drain-source voltage | 0.23 V |
-| vdd minus vbabn (replica source) | 0.21 V |
+The four pfets of the loop were later lengthened to l = 0.16 um to narrow the quiescent current over
+corners (see the note on the quiescent current spread), which takes about 60 mV from the stack. The
+margins at ss_cold are listed below, from the schematic with op and on held as in the iq bench.
+
+| Quantity at ss_cold | l = 0.15 um | l = 0.16 um |
+|---|---|---|
+| vbabp (drain of the replica sink) | 0.25 V | 0.19 V |
+| Floating pair drain-source voltage | 0.22 V | 0.19 V |
+| vdd minus vbabn (replica source) | 0.21 V | 0.21 V |
+
+At l = 0.18 um vbabp fell to 0.10 V, below the knee of the replica sink.

@@ -31,3 +31,38 @@ channel idle current is now 8.99 mA at tt, 6.13 mA at ss_cold, 7.82 mA at ss_hot
 ff_cold (startup bench, preset case, schematic).
 rx_out draws 7.10 mA at tt against the 5.4 mA of the budget (power bench), because the wider floating
 pfet raises the quiescent current. The channel stays at 16.2 mW against the 28 mW limit.
+
+## Supply dependence and the l = 0.16 um loop
+
+With the 3600 um floating pfet, the quiescent current rose from 2.2 mA per side at ss_cold to 8.9 mA at
+ff_cold, and the channel drew 37 mW at idle at ff_cold. In the iq bench the supply alone moves it at the
+ff corner (0 C) from 3.2 mA at 1.62 V to 4.9 mA at 1.8 V and 8.9 mA at 1.98 V. Both the output pfet and
+the floating pfet work at drain voltages that follow vdd, while their diode replicas do not, and the
+threshold shift of the l = 0.15 um devices pushes the control current into the floating pfet (150 of
+188 uA at ff_cold). The quiescent current is close to the sum of the two loops' products divided by the
+sink current, so the pfet loop's error adds to it directly, and its share also sets the coupling from op
+to gn_p that range A distortion needs at ss_cold_rc_low.
+
+The attempts below were run on scratch copies of rx_out with the cascode bias of the note on control
+branch balance, from the schematic: iq at every corner with `signoff sim` of the iq bench, thd and loop
+at ss_cold_rc_low and startup at ff_cold with `signoff sim` of the channel configuration. The lowest
+margin of the four loop rows is pm_dm_a in every case.
+
+| Change | iq_side_ma, ss_cold to ff_cold | thd_a_dbc | pm_dm_a_deg | idle_mw at ff_cold |
+|---|---|---|---|---|
+| none (l = 0.15 um) | 2.220 to 8.912 | -46.7 | 56.4 | 39.9 |
+| prep_out 240 um, nrep_out 32 um | 2.258 to 7.619 | -46.8 | 56.5 | 34.6 |
+| prep_out 320 um, nrep_out 31 um | 2.280 to 6.871 | -44.4 | 56.6 | 31.5 |
+| prep_out 480 um, nrep_out 30 um | 2.303 to 6.017 | -41.0 | 56.7 | 28.0 |
+| floating pfet and its replica at l = 0.18 um | 2.271 to 6.488 | -45.7 | 56.6 | 30.0 |
+| output pfet and its replica at l = 0.18 um | 2.091 to 3.961 | -45.0 | 53.0 | 19.5 |
+| all four loop pfets at l = 0.18 um | 2.120 to 3.601 | -47.0 | 53.1 | 18.1 |
+| the same with nrep_out 31 um | 2.270 to 3.827 | -46.0 | 54.4 | 19.0 |
+| all four loop pfets at l = 0.16 um (chosen) | 2.186 to 4.810 | -47.9 | 55.4 | 23.0 |
+
+Widening prep_out lowers the pfet loop's product at every corner, and range A distortion fails once it
+is cut by a third. A longer channel takes the supply dependence out instead. At l = 0.18 um, however,
+vbabp fell to 0.10 V at ss_cold, where nrep_sink leaves saturation, and the floating pair kept 0.13 V.
+At l = 0.16 um vbabp is 0.19 V and the floating pair keeps 0.18 V at ss_cold (schematic, probe of the iq
+bench). prep_out, prep_float, the output pfets and the floating pfets are now l = 0.16 um, with the same
+widths and finger counts.
