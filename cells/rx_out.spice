@@ -46,7 +46,7 @@ xnout_p outp gn_p vss vss sky130_fd_pr__nfet_01v8 w=4000 l=0.15 nf=146 ad=579.95
 * outp floating pair
 * the l=1 nfet sets the quiescent current. the floating pfet is wide so that gn_p follows op and the
 * output nfet takes its share of the sinking. it carries 12 % of the control current at ss_cold and
-* 60 % at ff_cold, and a narrower one costs range a distortion at ss_cold_rc_low.
+* half at ff_cold, and a narrower one costs range a distortion at ss_cold_rc_low.
 xpfloat_p gn_p vbabp op op sky130_fd_pr__pfet_01v8 w=3600 l=0.16 nf=131 ad=525.967 as=525.967 pd=3665.64 ps=3665.64
 xnfloat_p op vbabn gn_p vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=14 ad=52.2014 as=59.6587 pd=364.07 ps=416.08
 

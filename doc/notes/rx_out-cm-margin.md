@@ -12,11 +12,11 @@ ss_cold_rc_low, from the schematic. The design before the change gives 59.0 degr
 
 | Case | pm_cm_a_deg | fc_cm_a_mhz | pm_dm_a_deg |
 |---|---|---|---|
-| as drawn (replica bias, l = 0.16 um loop) | 56.2 | | 55.4 |
+| as drawn (replica bias, l = 0.16 um loop) | 56.2 | 3.21 | 55.4 |
 | cascodes back on vbpc, source units in triode | 58.5 | 3.18 | 55.5 |
 | source units at 20 unit widths | 56.1 | 3.21 | 55.4 |
 | source units at 19 unit widths | 56.0 | 3.21 | 55.4 |
-| 20 um or 32 um MIM from vbpcl to vdd | 56.2 | | 55.4 |
+| 20 um or 32 um MIM from vbpcl to vdd | 56.2 | not read | 55.4 |
 | prep_top at l = 2 um (less drop on the units) | 56.2 | 3.21 | 55.4 |
 | prep_top at l = 1 um | 56.4 | 3.22 | 55.4 |
 | cascode and its replica at l = 0.25 um | 56.2 | 3.21 | 55.4 |

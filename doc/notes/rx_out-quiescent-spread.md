@@ -63,6 +63,6 @@ margin of the four loop rows is pm_dm_a in every case.
 Widening prep_out lowers the pfet loop's product at every corner, and range A distortion fails once it
 is cut by a third. A longer channel takes the supply dependence out instead. At l = 0.18 um, however,
 vbabp fell to 0.10 V at ss_cold, where nrep_sink leaves saturation, and the floating pair kept 0.13 V.
-At l = 0.16 um vbabp is 0.19 V and the floating pair keeps 0.18 V at ss_cold (schematic, probe of the iq
+At l = 0.16 um vbabp is 0.19 V and the floating pair keeps 0.19 V at ss_cold (schematic, probe of the iq
 bench). prep_out, prep_float, the output pfets and the floating pfets are now l = 0.16 um, with the same
 widths and finger counts.
