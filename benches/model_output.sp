@@ -20,7 +20,7 @@ rfeedp feedp op 1m
 rfeedn feedn on 1m
 icompp 0 op 0
 icompn 0 on 0
-xdut vddout 0 op on outp outn vbp vbpc vbnc vbn rx_out
+xdut vddout 0 op on outp outn vbp vbnc vbn rx_out
 rloadp outp lp 1m
 rloadn outn ln 1m
 vloadp lp 0 0.7

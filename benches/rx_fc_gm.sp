@@ -30,7 +30,7 @@ alter vcmfb = $balance
 op
 let residual_na = 1e9*(i(vop) + i(von))
 let supply_ma = 1000*i(vsupply)
-let cs_v = v(xdut.cs)
+let cs_v = v(cs)
 echo "cmfb_v = $balance"
 echo "residual_na = $&residual_na"
 echo "i_fc_ma = $&supply_ma"

@@ -14,7 +14,7 @@ xbias vdd 0 ibias vbp vbpc vbnc vbn vbtc cs pw rx_bias
 vsupply vdd vddout 0
 vdrive vdd op 0.65
 vpair op on 0
-xdut vddout 0 op on outp outn vbp vbpc vbnc vbn rx_out
+xdut vddout 0 op on outp outn vbp vbnc vbn rx_out
 voutp outp 0 0.7
 voutn outn 0 0.7
 

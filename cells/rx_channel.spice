@@ -7,7 +7,7 @@
 + vddbias vddfc vddout vddcmfb vddrange
 xbias vddbias vss ibias vbp vbpc vbnc vbn vbtc cs pw rx_bias
 xfc vddfc vss gp gn op on cmgate vbp vbpc vbnc vbn vbtc cs pw rx_fc
-xout vddout vss op on outp outn vbp vbpc vbnc vbn rx_out
+xout vddout vss op on outp outn vbp vbnc vbn rx_out
 xcmfb vddcmfb vss outp outn vcm cmdrive vbn vbp rx_cmfb
 xrange vddrange vss inp inn outp outn range rx_range
 

@@ -1,5 +1,5 @@
 * rx_out: class-ab output stage with floating-transistor quiescent control
-.subckt rx_out vdd vss op on outp outn vbp vbpc vbnc vbn
+.subckt rx_out vdd vss op on outp outn vbp vbnc vbn
 
 * miller branch values, shared by all four branches (3.9 pF, 3.0 kohm)
 * the zero sits near 14 MHz, below the output pole, so the slow corner with low passives keeps 53 degrees
@@ -28,7 +28,7 @@ xcrep_n vbabn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * the l=0.5 cascodes need their gates about 0.3 V below the vbpc of rx_bias, which is made for l=0.15
 * cascodes, and on vbpc the source units sat in triode. each half's replica stacks a copy of one unit's
 * share of its cascode on a long pfet in triode, which keeps 0.24 to 0.29 V on the source units at
-* every corner (saturation voltage 71 to 86 mV).
+* every corner (saturation voltage 71 to 86 mV), so the block takes no vbpc from rx_bias.
 * two n_units, one unit's current for each half
 xnrep_casc vbpcl vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 80 um is one unit's share of the 1600 um cascode

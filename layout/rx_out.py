@@ -544,9 +544,6 @@ def build(cv):
                    ("vss", x_power), ("vbp", 2.4), ("vbn", 4.0)):
         lo, hi = ends[(net, x)]
         cv.label("m3", net, x, (lo + hi) / 2)
-    # vbpc has no device left in this block, but stays a port of it
-    cv.box("m4", -0.5, band3.gate_y + 1.5, 0.5, band3.gate_y + 2.5)
-    cv.label("m4", "vbpc", 0, band3.gate_y + 2.0)
     cv.label("m4", "vbnc", 0, band6.gate_y + 0.3)
 
 
