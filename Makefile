@@ -53,13 +53,19 @@ layout-plots: $(LAYOUTS)
 signoff: $(VENV)/ready layout extract
 	set -e; for config in $(CONFIGS); do $(RUN) signoff run $$config; done
 
-echo: $(VENV)/ready extract
+echo: $(VENV)/ready layout extract
 	$(RUN) signoff sim signoff/sahel_echo.toml echo --corner tt
 	$(RUN) python scripts/plot_echo.py $(ECHO_RUN) doc/echo_tt.png
 
 # transimpedance and noise curves of the datasheet, from the runs at tt and the model's noise record
-datasheet-plots: $(VENV)/ready
+datasheet-plots: $(VENV)/ready $(AC_RUN)/run.log $(NOISE_RUN)/run.log $(MODEL_RUN)/model_params.json
 	$(RUN) python scripts/plot_datasheet.py $(AC_RUN) $(NOISE_RUN) $(MODEL_RUN) doc/records/model_noise_tt.csv doc
+
+$(AC_RUN)/run.log: | $(VENV)/ready layout extract
+	$(RUN) signoff sim signoff/sahel_echo.toml ac --corner tt
+
+$(NOISE_RUN)/run.log: | $(VENV)/ready layout extract
+	$(RUN) signoff sim signoff/sahel_echo.toml noise --corner tt
 
 # long records on the model, with the transistors' figures at tt beside them
 $(MODEL_RUN)/model_params.json: | $(VENV)/ready layout extract

@@ -36,12 +36,12 @@ The script stops on any line that it cannot read, on a port with no net, on a fr
 
 ## Figures
 
-The junction and capacitance figures come from `make extract` on the layouts of this branch. The merged netlists were also compared with signoff's own extraction (`signoff extract signoff/rx_fc.toml rx_fc` and the same for rx_out, build/extracted/CELL.spice): every net's junction area and perimeter agree within 0.1%, and the wiring is equal (7089.09 fF in rx_fc, 12889.2 fF in rx_out).
+The junction table above, the comparison with signoff's own extraction and the ac bench timing below were measured on the layouts before rx_fc gained its tail cascode and rx_out its cascode replica (826 and 1425 fingers). There every net's junction area and perimeter agreed within 0.1% with signoff's own extraction (`signoff extract signoff/rx_fc.toml rx_fc`, build/extracted/CELL.spice), and the wiring was equal (7089.09 fF in rx_fc, 12889.2 fF in rx_out). The present layouts give these counts from `make extract`:
 
 | Block | Kit instances, one per finger | Merged |
 |---|---|---|
-| rx_fc | 826 | 18 |
-| rx_out | 1425 | 32 |
+| rx_fc | 906 | 19 |
+| rx_out | 1434 | 37 |
 
 The ac bench at tt was run with rx_fc and rx_out extracted, once from signoff's own extraction (a scratch copy of signoff/sahel_echo.toml without `extracted`) and once from the merged netlists. ngspice's time and memory were read with /usr/bin/time, and the whole command's wall time includes signoff's own Magic extraction of both blocks (about 70 s), which it runs in both cases.
 
@@ -62,7 +62,15 @@ The test tests/test_merged_extraction.py holds one nfet_01v8 (l = 0.15 µm, Vgs 
 | w = 4, M = 4 | 16.00% |
 | w = 4, M = 4, mult = 4 (merged) | 7.84% |
 
-MISMATCH_TABLE
+The mismatch bench ran once on each form of the present layouts, at ss_cold with its 30 samples and the seed that signoff sets: `signoff sim signoff/sahel_echo.toml mismatch --corner ss_cold` (merged) and the same command on a scratch copy of the configuration without `extracted` (one device per finger, from signoff's own extraction). Each form gives every instance its own draw, so the samples differ one by one and only the spread compares. The two spreads agree within the uncertainty of a standard deviation over 30 samples (about 13%).
+
+| Figure over 30 samples | One device per finger | Merged |
+|---|---|---|
+| vocm_err_mv, range | −36.7 to +7.8 mV | −31.9 to +15.5 mV |
+| vocm_err_mv, σ | 10.6 mV | 10.7 mV |
+| vod_mv, range | −0.96 to +0.95 mV | −1.60 to +1.31 mV |
+| vod_mv, σ | 0.50 mV | 0.58 mV |
+| `signoff sim` wall time (3 cores unmerged, 2 merged) | 12.4 min | under 1 min |
 
 `signoff run signoff/rx_fc.toml` with the merged netlist gives SIGNOFF PASS: lvs, drc, pex (7089 fF) and the gm_fc row (worst 5.68 mS at the five corners, limits 4.9 to 9.6), and the planted pair-finger fault is still refused by LVS. Its fault now rebuilds build/merged/rx_fc.spice, so that the copy's benches never simulate a netlist of the unpatched layout. `signoff run signoff/rx_out.toml` gives SIGNOFF PASS: lvs, drc, pex (12889 fF) and the iq_out row (worst 2.19 mA, limits 2.0 to 15.8).
 

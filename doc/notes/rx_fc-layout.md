@@ -6,8 +6,8 @@ The cell has three groups, from top to bottom:
 
 | Group | Well and tap | Rows |
 |---|---|---|
-| supply | n-well on vdd, n-taps on vdd | tail (two rows), pfet loads, pfet cascodes |
-| pair | n-well on cs, n-taps on cs | input pair, two rows |
+| supply | n-well on vdd, n-taps on vdd | tail (two rows), tail cascode, pfet loads, pfet cascodes |
+| pair | n-well on pw, n-taps on pw | input pair, two rows |
 | sinks | substrate, p-taps on vss | nfet cascodes, cmfb and fixed sinks |
 
 The four degeneration resistors (res_high_po, 5.73 µm wide) sit below the sinks in the order dcp, dcn, dcn, dcp. vss is the only substrate tie.
@@ -25,7 +25,7 @@ A and B stand for the p side (inp, fp, lp, op, dcp) and the n side. Every patter
 | xmcp, xmcn (cmfb sinks) | 25 | ten islands of five, alternating p and n, mirrored about the centre |
 | xmsp, xmsn (fixed sinks) | 4 | two islands, AB and BA, in the centre of the cmfb sinks |
 
-The pair's dummies take cs on their gates through li to the nearest cs tap stripe, so LVS drops them as shorted devices. The cs tap stripes lie above, between and below the two pair rows, symmetric about the centroid axis. Both inp gate bars are on the outer side of their rows and both inn bars on the inner side.
+The pair's well is its own net, pw, which rx_bias holds about 0.2 V below the common source (the design note "Common-mode loop"). The end dummies have cs on both diffusions and take pw on their gates through li from the nearest tap stripe, so the schematic carries them as one device, xmdummy, with four fingers. The pw tap stripes lie above, between and below the two pair rows, symmetric about the centroid axis. Both inp gate bars are on the outer side of their rows and both inn bars on the inner side.
 
 The first release's 100 µm fingers are split into 25 µm fingers, and the centre of each tap stripe lies 1.145 µm from the diffusion edge. No diffusion is then more than about 13.6 µm from a tap contact, which meets the 15 µm of LU.2 and LU.3. The schematic's nf follows the layout (192 per pair side, 160 for the tail, 48 for the loads), with W and L as designed.
 
@@ -49,11 +49,11 @@ inp keeps 3 fF more than inn. Its outer bar in the lower row faces the vss taps 
 
 ## Checks
 
-`signoff run signoff/rx_fc.toml` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 17 devices and 11 ports, 7089 fF of extracted wiring, and an area of 22254 µm². The layout below comes from `$PYTHON_EXE scripts/plot_layout.py build/gds/rx_fc.gds rx_fc doc/rx_fc_layout.png 800`.
+`signoff run signoff/rx_fc.toml` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 19 devices and 14 ports, 8131 fF of extracted wiring, and an area of 24803 µm². The tail cascode takes one row of 80 fingers, 25 µm wide and 0.15 µm long, between the tail rows and the loads, on its own met2 tracks for tcd and cs, and tcd, pw and vbtc each take a met3 trunk. The layout below comes from `$PYTHON_EXE scripts/plot_layout.py build/gds/rx_fc.gds rx_fc doc/rx_fc_layout.png 800`.
 
 ![rx_fc layout](../rx_fc_layout.png)
 
-The planted fault tests/faults/rx_fc_pair_finger.patch draws the first drain finger of the upper pair row, which serves two inp gates, on fn. The same run applies it to a copy, and LVS refuses the layout (pfet_01v8: 8 in the layout, 7 in the schematic).
+The planted fault tests/faults/rx_fc_pair_finger.patch draws the first drain finger of the upper pair row, which serves two inp gates, on fn. The same run applies it to a copy, and LVS refuses the layout (pfet_01v8: 10 in the layout, 9 in the schematic).
 
 ## Transconductance
 
