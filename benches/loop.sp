@@ -62,8 +62,11 @@ foreach scope a b
   let iy = -i(vcmv)
   wrdata loop_cmi_{$scope}.txt ix iy
 
-  * operating point of the three analyses against the state a transient settles to
+  * operating point of the three analyses against the state a transient settles to, and the supply
+  * current there with the common-mode loop closed
   op
+  let supply_ma = -1000*i(vdd)
+  echo "supply_ma_$scope = $&supply_ma"
   let dc_outp = v(outp)
   let dc_outn = v(outn)
   let dc_op = v(xdut.op)

@@ -239,3 +239,122 @@ Review of the plan for the second and third releases
      - The datasheet gives each schematic block an estimate from its MIM plates, resistors and transistor
        fingers, labelled as an estimate, with the routing factor that the two drawn blocks need.
      - datasheet area table, from ``python3 scripts/area_estimate.py`` and the lvs areas.
+
+Review of the second and third releases
+---------------------------------------
+
+The landed channel was read again (netlists, benches, readings, model and notes) and schematic cases were
+run. Figures in this table are from ``signoff sim signoff/sahel_echo.toml BENCH --corner CORNER`` at each
+of the five corners, with rx_fc and rx_out extracted by the merged extraction and the other blocks
+schematic, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 27
+     - A 1 Vpp tone at 1 MHz into inp, range A, drives the outputs into a rail-to-rail common-mode limit
+       cycle at ss_cold (output common mode 0.10 to 1.39 V, 2.18 Vpp differential against 1.0). Half of
+       the element's current reaches the inputs as common mode, and the path through the pair, the tail
+       and Rf is positive, so the common-mode return ratio crosses 180 degrees near 0.6 MHz with 5.5 to 9
+       dB of gain left.
+     - serious
+     - A tail cascode in rx_fc cuts the positive path at its cause, and the pair's well is forward-biased
+       from rx_bias to give the cascode headroom at 1.62 V; the rx_cmfb lag leg is 4.9 kohm (the design
+       note "Common-mode loop").
+     - tone bench at the five corners in CI, rows tone_cm and tone_cm_1mhz: worst 32.2 and 51.5 mV
+       (ss_cold_rc_low) against 100 and 300. At the crossings ss, 1.62 V, 85 C and ff, 1.62 V, 85 C, both
+       with low passives: 21.2 and 19.1 mV, 15.5 and 19.0 mV (``--at``, outside CI).
+   * - 28
+     - The sense bypass in rx_cmfb uses nfet_01v8_lvt, outside the four kit devices allowed, and treats
+       only the start-up symptom of finding 27.
+     - serious
+     - Bypass removed.
+     - tests/test_cells.py fails on any other kit device in cells/; startup at the five corners without the bypass:
+       6.08 us worst (ss_cold), 4.27 us at ss_cold_rc_low.
+   * - 29
+     - The benches cannot see a conditionally stable loop: the loop reading keeps the last crossover, and
+       the mismatch bench averages a window that starts from the operating point.
+     - serious
+     - The loop bench prints the common-mode return ratio's phase at 1 kHz and the least gain at any
+       180-degree crossing below crossover; the mismatch bench kicks the inputs with 0.5 mA of common-mode
+       current for 200 ns and reads the extremes of its window.
+     - tests/test_cm_readings.py; rows cm_gain_margin_a and cm_gain_margin_b (at least 20 dB): worst 21.0
+       and 24.5 dB (ss_cold_rc_low, ss_cold), phase at 1 kHz 179.4 to 179.7 degrees; mc_vocm and mc_vod
+       from the window's extremes.
+   * - 30
+     - model_zt_b at 3 MHz hardly depends on the fitted amplifier, range A is never compared, and the
+       model has no common-mode path.
+     - moderate
+     - The model's amplifier gains a zero; rows model_err_a_db, model_err_b_db, model_err_a_deg and
+       model_err_b_deg on the worst error from 100 kHz to 1.5 times the bandwidth; the datasheet names
+       the source of A0, GBP, p2 and the zero and says that the model has no common-mode path.
+     - model bench at the five corners: MODEL_ERR.
+   * - 31
+     - rx_out's control source runs in triode, source and sink differ by 16 %, and the quiescent current
+       spreads from 2.0 to 15.8 mA per side, 37 mW idle at ff_cold.
+     - moderate
+     - The pfet cascodes take their gate from their own replica at their own density, and the floating
+       pfet loop and the output pfets are l = 0.16 um (the design note "rx_out quiescent current spread").
+     - iq bench in ``signoff run signoff/rx_out.toml``: 2.18 to 4.82 mA per side at the five corners
+       (row iq_out, 2.0 to 5.3 mA); idle power in the datasheet, 22.8 mW at ff_cold (loop bench).
+   * - 32
+     - CI took 61 minutes on 8 cores because the extracted netlists keep one device per finger.
+     - serious
+     - ``make extract`` builds Magic's merge of parallel fingers with mult and the fingers' junctions, and
+       each configuration names it as the cell's extracted netlist (the design note "Merged extraction of the drawn blocks").
+     - CI_TIME
+
+Review of the plan for the common-mode and drawing issues
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 33
+     - A single 100 mV limit at 1 MHz cannot be met at the 1.62 V, 0 C corners, where the input common
+       mode at full scale passes the pair's headroom for part of each cycle.
+     - serious
+     - tone_cm holds 100 mV at 2 and 3.5 MHz and tone_cm_1mhz 300 mV at 1 MHz.
+     - tone bench, both rows at the five corners, figures as in finding 27.
+   * - 34
+     - A catch device on the common source or sinks that track the tail cannot make the return ratio
+       positive at DC, and a tail cascode lacks about 10 mV of headroom at ss_cold.
+     - serious
+     - The criterion is the gain margin at every 180-degree crossing below crossover; the tail cascode's
+       headroom comes from the forward-biased pair well.
+     - loop bench, rows cm_gain_margin_a and cm_gain_margin_b, figures as in finding 29.
+   * - 35
+     - A second common-mode path into rx_out would stay closed while the loop bench breaks only cmfb.
+     - serious
+     - The design has one common-mode feedback path, which starts at cmfb, where the loop bench breaks it;
+       the pair's own path stays closed and is what the crossing-gain figure reads.
+     - loop bench, which also prints the supply current with the loop closed (supply_ma_a, 6.1 to 11.5
+       mA over the five corners).
+   * - 36
+     - Magic's merged devices keep one finger's mismatch unless they carry mult, merge aggressive gives a
+       fractional M, and junction areas change with merging.
+     - serious
+     - mult = M on every merged device, merge conservative, the fingers' junctions per merged device.
+     - tests/test_merged_extraction.py (spread of a merged device against its nf form, per-net junction
+       check); the mismatch bench once merged and once with one device per finger: sigma of vocm_err_mv
+       10.7 and 10.6 mV, of vod_mv 0.58 and 0.50 mV (the design note "Merged extraction of the drawn blocks").
+   * - 37
+     - One extracted layout of the whole channel would join the nets that the loop and power benches
+       open.
+     - serious
+     - Not built yet: rx_range, rx_cmfb and rx_bias are not drawn, so the channel is not extracted whole,
+       and the loop and power benches run on rx_channel_open with the drawn blocks extracted and
+       estimates elsewhere.
+     - none yet; rx_range, rx_cmfb and rx_bias stand in signoff/pending.

@@ -52,16 +52,17 @@ rx_fc (22254 µm²) and rx_out (48920 µm²) pass `signoff run signoff/rx_fc.tom
 
 | Command | What it does |
 |---|---|
-| `make test` | runs the tests of the measurement scripts, draws rx_fc and rx_out into build/gds/, then `signoff run` on every configuration in signoff/ |
+| `make test` | runs the tests of the measurement scripts, draws rx_fc and rx_out into build/gds/, extracts them, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws build/gds/rx_fc.gds and build/gds/rx_out.gds with the klayout.db scripts in layout/ |
+| `make extract` | builds build/merged/rx_fc.spice and build/merged/rx_out.spice from the GDS, the drawn blocks as every bench simulates them (Magic's merge of parallel fingers, with mult and the fingers' junctions, checked net by net) |
 | `make layout-plots` | writes doc/rx_fc_layout.png and doc/rx_out_layout.png from the built GDS |
 | `make echo` | runs the pulse-echo bench at tt and writes doc/echo_tt.png (`ECHO_RUN=` takes the echo run of a whole run instead) |
 | `make model-thd` | runs the model bench and the thd bench at tt, then the model's THD against output amplitude into doc/records/model_thd_tt.md |
 | `make model-noise` | the model's range B noise spectrum from 100 kHz to 20 MHz into doc/records/model_noise_tt.md, from the model bench run at tt |
 | `make overload` | the overload run of range B at three times full scale on the transistors, at tt, ss_cold and ff_cold (records/sahel_echo_records.toml) |
-| `make datasheet-plots` | writes doc/zt_frequency.png and doc/noise_spectrum.png from the ac, noise and model runs at tt (`signoff sim ... --corner tt`) and the model's noise record |
+| `make datasheet-plots` | writes doc/zt_frequency.png and doc/noise_spectrum.png from the ac, noise and model runs at tt (`signoff sim ... --corner tt`, run first where build/ has none) and the model's noise record |
 
-The long records use runs that are already in build/ when they are there, so after a design change the run folders named in the Makefile are removed first.
+Every target that simulates draws and extracts the layouts first, so each works on a fresh clone. The long records use runs that are already in build/ when they are there, so after a design change the run folders named in the Makefile are removed first.
 
 The project needs `signoff` (the sign-off command, with `signoff help`), ngspice 45, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, Icarus Verilog 13 for the model, a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and Python 3 with venv. The Makefile installs numpy, pytest and matplotlib from PyPI into build/venv. `.ci/run` checks for these, prints signoff/pending and calls `make test`. The whole CI run on a clean clone took 61 minutes on 8 cores (`.ci/run`, 2026-12-25), of which the channel's spec check took 38 minutes and its three faults 19, over the 30-minute aim, because each extracted channel holds about 2,200 transistor fingers and needs about 2 GB in ngspice.
 
@@ -101,18 +102,19 @@ Every bench drives the channel from the Butterworth-van-Dyke element (C0 831.88 
 | ac | AC, current source at inp, both ranges, transimpedance written for post.py and the datasheet plot | bw_a_mhz, bw_b_mhz, zt_a_lf_ohm, zt_b_lf_ohm, gbp, formula bandwidth, op_settle_mv |
 | noise | .noise of range B to v(outp, outn) from 100 kHz to 20 MHz, referred to the source at inp | in_b_pa at 3 MHz, op_settle_mv |
 | range_ron | DC sweep of the range A switch nfet alone, 0.65 to 0.85 V on its channel | ron_ohm at 0.76 V and the sweep |
-| loop | AC, series probes at the pair gates, double injection at cmfb | pm_dm_a_deg, pm_dm_b_deg, pm_cm_a_deg, pm_cm_b_deg, gbp_mhz, op_settle_mv |
+| loop | AC from 1 kHz, series probes at the pair gates, double injection at cmfb | pm_dm_a_deg, pm_dm_b_deg, pm_cm_a_deg, pm_cm_b_deg, the common-mode phase at 1 kHz, cm_gm_a_db and cm_gm_b_db, gbp_mhz, supply current with the loop closed, op_settle_mv |
 | thd | transient, 3 MHz in the motional branch, drive set in two passes for 1.0 Vpp | thd_a_dbc |
-| mismatch | transient, range B, 30 fixed-seed samples at ss_cold | vocm_err_mv, vod_mv |
+| mismatch | transient, range B, 30 fixed-seed samples at ss_cold, 0.5 mA of common-mode current into both inputs for 200 ns before the window | vocm_err_mv and vod_mv (the window's point farthest from its target), the window's mean and span |
 | rx_fc_gm (rx_fc.toml) | AC on rx_fc alone with rx_bias, op and on held at vdd − 0.65 V, cmfb found by a DC search | gm_ms |
 | rx_out_iq (rx_out.toml) | transient on rx_out alone with rx_bias, outputs held at 0.7 V, op and on driven to zero output current | iq_side_ma |
 | power | transient, idle, one supply per block | power_mw and each block's current |
+| tone | transient, 10 µs tones at 1, 2 and 3.5 MHz in the motional branch, both ranges, each set for 1.0 Vpp from the element's impedance | cm_dev_mv (2 and 3.5 MHz) and cm_dev_1mhz_mv, the largest departure of the output common mode from 0.7 V over the last 4 µs, with each tone's differential amplitude and span beside it |
 | echo | transient, eight-cycle 3.5 MHz burst in the motional branch, both ranges | zt_err_db per range |
 | startup | transient, one channel run twice: a 2 µs supply ramp, then outputs and inputs preset at vdd | settle_us and final_cm_v per case, idle current and power, floating-pair Vds |
 | model | command (scripts/model_bench.py): rx_range alone, rx_out alone, the channel's loaded gain and .noise, then the model in Icarus | zt_b_delta_db, zt_ratio_db and the model's parameters |
 | overload (records/) | transient, range B, two cycles of 3.75 mA at 200 kHz into inp | recovery_us, final_cm_v, peaks |
 
-Settling is counted when both outputs stay within 10 mV of their final values. An output that ends more than 50 mV from vcm, or that is still outside its band at the end of the run, reads as the whole span after the start, with its final common mode beside it. The common-mode loop reading is taken at the last crossover, because its return ratio is negative below 1 MHz (the design note "Common-mode loop reading and compensation").
+Settling is counted when both outputs stay within 10 mV of their final values. An output that ends more than 50 mV from vcm, or that is still outside its band at the end of the run, reads as the whole span after the start, with its final common mode beside it. The common-mode margin is read at the last crossover. Because the pair's own common-mode path is positive, the return ratio starts near 180° at 1 kHz, and cm_gm_a_db and cm_gm_b_db give the least gain at any ±180° crossing below the crossover (the design note "Common-mode loop").
 
 ## Open items
 

@@ -1,12 +1,26 @@
 # Common-mode loop on the extracted core
 
+The common-mode loop now has a tail cascode in rx_fc and no sense bypass (the design note "Common-mode loop"). Start-up without the bypass, with rx_fc and rx_out extracted by the merged extraction (`signoff sim signoff/sahel_echo.toml startup --corner CORNER`, ramp case first, then preset):
+
+| Corner | Settling (µs) | Final common mode (V) |
+|---|---|---|
+| tt | 4.70, 5.12 | 0.700 |
+| ss_cold | 6.05, 6.08 | 0.691 |
+| ss_hot | 5.88, 6.05 | 0.694 |
+| ff_cold | 2.22, 4.14 | 0.704 |
+| ss_cold_rc_low | 3.98, 4.27 | 0.692 |
+
+## History
+
+The rest of this note describes the loop before the tail cascode, with the 3.3 kΩ lag leg and the sense bypass.
+
 With rx_fc and rx_out extracted, the common-mode loop lost margin and, at the slow corners, its start-up. Every figure here is from `signoff sim signoff/sahel_echo.toml BENCH --corner CORNER` on scratch copies of the project (rx_fc and rx_out extracted, the other blocks schematic) unless it says schematic (`--schematic`).
 
-## Margin at ss_cold_rc_low
+### Margin at ss_cold_rc_low
 
 pm_cm_a at ss_cold_rc_low fell from 54.2° on the schematic to 43.8° extracted, with the crossover moving from 2.72 to 2.14 MHz. Extracting rx_fc alone gave 46.3°. The loop gain near the crossover is 1.3 dB lower extracted, and the phase there is steep: the return ratio reads −137° at 2 MHz and −122° at 3.2 MHz, because the lag on the sense midpoint (pole near 0.1 MHz, zero near 0.8 MHz) still takes phase below 3 MHz. A lower crossover therefore costs margin quickly.
 
-## Attempts
+### Attempts
 
 | Change in rx_cmfb | pm_cm_a, rc_low | thd_a, rc_low | startup, ss_cold |
 |---|---|---|---|
@@ -21,7 +35,7 @@ pm_cm_a at ss_cold_rc_low fell from 54.2° on the schematic to 43.8° extracted,
 
 A longer lag leg raises the loop gain above the lag zero, which moves the crossover up to where the phase has recovered, but the stronger loop at 3 MHz drives op and on harder with the input common-mode swing, and range A THD falls (the design note "Margin and distortion with slow transistors and low passives"). A larger lag capacitor moves the pole and the zero down together and keeps the gain at 3 MHz, but it slows the loop's large-signal recovery, and start-up fails. The 3.3 k leg is the longest that keeps thd_a within −45 dBc at rc_low on the extracted core.
 
-## Start-up at the slow corners
+### Start-up at the slow corners
 
 Extracted, the ramp case of the startup bench at ss_cold ended in a limit cycle: after the supply ramp both outputs swung together from rail to rail with a period of about 3 µs for the rest of the 20 µs run, while the preset case settled in about 5 µs. On the schematic the same case settles in 8.5 µs. The common-mode return ratio is negative at low frequency (the loop through the pair and Rf is positive feedback alone, the design note "Common-mode loop reading and compensation"), and its phase passes within 10° of −180° near 1 MHz where the gain is still above one. The loop is therefore only conditionally stable. Sampled every 0.5 µs, the cycle is a relaxation: the outputs sit 1.5 to 2 µs at each rail, the pair's positive loop gives the hysteresis, and the sense midpoint, 20.5 kΩ against the 68 pF lag capacitor, is the timer. None of the lag changes above removes it.
 

@@ -1,20 +1,43 @@
-# Common-mode loop reading and compensation
+# Common-mode loop
 
-The return ratio at the cmfb node is negative below about 1 MHz (phase 180 degrees). The pair's own
-common-mode path is positive feedback: the inputs follow the outputs through Rf, the tail current falls
-as the common source rises, and the folded nodes turn that into a large common-mode output. That inner
-loop has a gain near 300 alone and is held by the CMFB, so the loop broken at cmfb is unstable on its own.
-Above the pole of Rf with both elements (about 0.9 MHz) the inner loop drops below one and the return
-ratio becomes an ordinary negative-feedback loop. The Nyquist plot then encircles -1 once
-counterclockwise, which is what one unstable open-loop pole needs, and the margin is read at the
-crossover. The loop reading takes the last downward crossing and prints the low-frequency phase beside
-the margin so that the state of the inner loop is visible.
+The output common mode is held at vcm (0.7 V) by one loop. rx_cmfb senses the outputs through two 41 kΩ resistors, passes the midpoint through a pole-zero lag (4.9 kΩ and 68 pF to vss), and compares it with vcm in two offset pairs. Its output diode mirrors the error into the cmfb sinks of rx_fc (xmcp and xmcn), which set the current left for the folded nodes and so the common mode of op and on, and through rx_out the common mode of the outputs.
 
-With the Miller capacitors cut for the differential loop, the common-mode loop crossed over near twice
-the differential loop, because it has no feedback factor, and its margin fell to 21 degrees. A pole-zero lag
-network on the sense midpoint (3.0 kohm and 53 pF) cuts the high-frequency common-mode gain to about a
-sixth while keeping the full gain at DC for the common-mode error. Margins are now at least 54 degrees
-at every corner (loop bench, schematic).
+## The pair's common-mode path
 
-The systematic common-mode error was 35 mV at tt because the cmfb sinks were sized for 0.7 mA when the
-loads and the output stage leave only 0.61 mA. They are now 61 units each.
+The element sits on inp alone, so half of its current reaches the summing nodes as common mode, and the input common mode follows the output common mode through Rf. The input pair turns a rise of the input common mode into a rise of the common source. Without a tail cascode the tail's output conductance then gives less current, the folded nodes rise, and the output common mode moves the same way as the input: a positive path A from the outputs back to themselves that does not pass through rx_cmfb. The return ratio read at cmfb is therefore
+
+T = L1 / (1 − A),
+
+with L1 the path through rx_cmfb. When A is above one at low frequency, T starts at 180° (the loop broken at cmfb has one right-half-plane pole), and the closed loop is stable only while |T| stays above one wherever its phase passes ±180° below crossover. The lag in rx_cmfb takes L1's advantage over A away near 0.6 MHz, and the first design crossed ±180° there with 5 to 6 dB of gain left. A full-scale 1 MHz tone moves the input common mode by about ±170 mV, and at ss_cold that was enough to drive the loop into a rail-to-rail limit cycle (tone bench, schematic: output common mode 692 mV from 0.7 V, 2.19 Vpp differential against the set 1.0 Vpp).
+
+## Tail cascode and forward-biased pair well
+
+The means chosen cut A at its cause. rx_fc's tail (xmtail) has a cascode (xmtc, 80 fingers of 25 by 0.15 µm in weak inversion), which lowers the tail's output conductance and so A by about 16 dB at ss_cold (scratch copy of the loop bench with the rx_cmfb path and the pair path read apart, schematic). A tail cascode alone lacks about 10 mV of headroom at 1.62 V and 0 °C. The pair's n-well is therefore its own net (pw), which rx_bias holds about 0.2 V below the common source through 20 kΩ (res_high_po) and one n_unit sink. The forward-biased source junction lowers the pair's threshold, Vsg falls by about 60 mV, and the tail and its cascode share about 0.29 V at ss_cold with the inputs at 0.7 V. The forward bias moves from about 0.17 V (res low) to 0.23 V (res high, ss_hot) with the resistor's spread. The cascode's gate (vbtc) comes from an l = 0.15 diode at 14 µA/µm in rx_bias, filtered by a 20 by 20 µm MIM to vdd.
+
+The lag leg is 4.9 kΩ (l = 14 µm). It sets L1 above the lag zero, and so how far below crossover the return ratio comes back through 180°: with 3.3 kΩ the least crossing gain at ss_cold_rc_low was 21.5 dB in range A, with 4.9 kΩ 25.0 dB (schematic, loop bench).
+
+The loop bench breaks the loop at cmfb, the only point where the rx_cmfb path starts; there is no second common-mode path into rx_out. The pair's path A is not a separate feedback path from cmfb and stays closed while the loop is read, which is what the crossing-gain figure is for. The bench prints the phase of T at 1 kHz, the least |T| at any ±180° crossing below the last crossover (cm_gm_a_db and cm_gm_b_db, rows cm_gain_margin_a and cm_gain_margin_b, at least 20 dB), and the supply current with the loop closed.
+
+## Figures
+
+FIGURES
+
+## Means weighed
+
+| Means | Result |
+|---|---|
+| lag reshaping alone, old tail (3.3 kΩ with 33 pF, 22 pF, 10 kΩ with 22 or 10 pF, 1.5 kΩ with 68 pF) | least crossing gain about 15 dB at best (schematic, ss_cold_rc_low) |
+| input common-mode loop injecting equal currents into inp and inn | not built: a fast loop on the 915 pF summing node, and its noise counts in noise_b |
+| tail cascode with the pair's well forward-biased (kept) | every crossing gain at least 20 dB, tone rows met, see above |
+
+A catch device on the common source and folding sinks that track the tail cannot cut A below one, as the plan's review showed (the design review, findings 33 and 34), so they were not tried.
+
+## Costs
+
+Range A distortion at ss_cold_rc_low. With the old tail the output common mode followed the input common mode at 3 MHz (voc/vic = 0.84 at −3°), so little common-mode current flowed through Rf. With the cascode voc/vic is 0.22 at 42°, the common-mode current (vic − voc)/Zf flows into the class-AB output stage, and its even-order curvature turns it into a second harmonic of the differential output. thd_a at ss_cold_rc_low went from −46.1 dBc to THD_NEW (design note "Range A THD"). An ideal tail current gives the same figure, so the pair's transconductance is not the cause.
+
+Noise. The forward bias alone raised range B's input noise at 3 MHz at tt from 91.3 to 94.6 pA/√Hz and the cascode to 100.7 (schematic, noise bench). A capacitor on pw or on vbtc changes nothing, and the cause is not found.
+
+## History
+
+The first design read the loop at cmfb with the pair's path near 300 in gain, compensated it with a 3.0 kΩ and 53 pF lag, and sized the cmfb sinks for 0.61 mA after a 35 mV systematic error at tt. Extracted, the slow corners started into a common-mode limit cycle, which a sense bypass of lvt nfet diodes across each sense resistor ended (design note "Common-mode loop on the extracted core"). The bypass used a device outside the four that the specification allows and treated only the start-up symptom; it was removed with the tail cascode, and startup is met without it.
