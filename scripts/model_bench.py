@@ -69,6 +69,19 @@ def subcircuit_values(path, subcircuit, names):
     return values
 
 
+def netlist_source(path):
+    """Which cells of the bench's netlist are extracted, from the comment line that signoff gives each."""
+    try:
+        with open(path) as handle:
+            extracted = [line[2:].split(",")[0].strip() for line in handle
+                         if line.startswith("* ") and ", extracted" in line]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not extracted:
+        return "every block schematic"
+    return " and ".join(extracted) + " extracted and the other blocks schematic"
+
+
 def element():
     values = subcircuit_values(os.path.join(ROOT, "benches/cmut.spice"), "cmut", ["c0", "cwire", "r0", "l0", "c1"])
     return {"c0_f": values["c0"], "cwire_f": values["cwire"], "r0_ohm": values["r0"],
@@ -339,7 +352,7 @@ def main():
 
     corner = os.environ.get("SIGNOFF_CORNER", "")
     params = {"note": f"block simulations of the model bench at {corner}, in {os.path.relpath(folder, ROOT)}, "
-                      "with rx_fc and rx_out extracted and the other blocks schematic",
+                      f"with {netlist_source(netlist)}",
               "corner": corner, "temp_c": temp, "vcm_v": VCM,
               "element": element(), "ranges": {}}
     wiring = subcircuit_values(os.path.join(ROOT, "cells/rx_channel.spice"), "rx_channel_open", ["cwinp"])["cwinp"]

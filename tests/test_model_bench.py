@@ -253,3 +253,14 @@ def test_worst_error_of_a_garbled_record_fails():
         bench.worst_error([1e5, 1e6], [0.1, float("nan")])
     with pytest.raises(MeasureError):
         bench.worst_error([], [])
+
+
+def test_netlist_source_names_the_extracted_cells(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* The cells of bench model\n* rx_fc, extracted by the project\n* rx_fc\n.subckt rx_fc a b\n.ends\n"
+                    "* rx_out, extracted by the project\n* rx_bias\n.subckt rx_bias a b\n.ends\n")
+    assert bench.netlist_source(str(path)) == "rx_fc and rx_out extracted and the other blocks schematic"
+    path.write_text("* The cells of bench model\n* rx_fc\n.subckt rx_fc a b\n.ends\n")
+    assert bench.netlist_source(str(path)) == "every block schematic"
+    with pytest.raises(MeasureError):
+        bench.netlist_source(str(tmp_path / "none.spice"))
