@@ -10,7 +10,7 @@ xfc vddfc vss gp gn op on cmgate vbp vbpc vbnc vbn vbtc cs pw rx_fc
 xout vddout vss op on outp outn vbp vbnc vbn rx_out
 xcmfb vddcmfb vss outp outn vcm cmdrive vbn vbp rx_cmfb
 xrange vddrange vss inp inn outp outn range rx_range
-xhold vddcmfb vss inp inn vcm vbn vbp vbnc rx_cmhold
+xhold vddcmfb vss inp inn outp outn vbn vbp vbnc rx_cmhold
 
 * wire estimates between blocks
 cwinp inp vss 200f
