@@ -41,6 +41,8 @@ The figures come from `signoff sim signoff/sahel_echo.toml` of every bench at ea
 
 On the schematic thd_a is −49.6 dBc at ss_cold_rc_low, and the same run meets every other row that it met before. The block draws 1.8 mA at tt and 2.1 mA at ff_cold. The noise added at 3 MHz is small, but at 100 kHz the model bench reads 60 pA/√Hz at tt against 27 pA/√Hz before, which is taken to be the flicker noise of the short injectors (not checked). model_err_a_db at ss_cold_rc_low was missed before the hold and still is (3.45 and 3.26 dB extracted, 3.09 and 2.90 dB on the schematic).
 
+The overload record (`signoff sim records/sahel_echo_records.toml overload`, range B, three times full scale) recovers in 0.11, 0.04 and 0.02 µs at tt, ss_cold and ff_cold, with the input common mode peaking at 0.80, 0.95 and 0.79 V, because the hold now clamps the summing nodes during the burst.
+
 ## History
 
 Before the tail cascode, range A THD was first −35.9 dBc at ss_cold and −41.0 dBc at ss_hot once tt met −45 dBc (thd bench, schematic).
