@@ -3,14 +3,15 @@ loop: differential and common-mode loop gain in both ranges
 .include $ROOT/benches/fixture.spice
 .include $ROOT/cells/rx_channel.spice
 
-.param rng=0 vdm=0 vcmv=0 icmi=0
+.param rng=0 vdm=0 vcmv=0 icmi=0 vhmv=0 ihmi=0
 vdd vdd 0 {vdd}
 vrange rsrc 0 {rng*vdd}
 rrange rsrc range 1k
 
 * open channel: series probes at the pair gates, where the source is the element and the load a gate
 xio vdd 0 ibias vcm inp inn outp outn 0 bench_io
-xdut 0 ibias vcm inp inn outp outn range gp gn cmdrive cmgate vdd vdd vdd vdd vdd rx_channel_open
+xdut 0 ibias vcm inp inn outp outn range gp gn cmdrive cmgate holdmid holdgate vdd vdd vdd vdd vdd vdd
++ rx_channel_open
 vpp gp inp dc 0 ac {vdm/2}
 vpn gn inn dc 0 ac {-vdm/2}
 
@@ -18,6 +19,11 @@ vpn gn inn dc 0 ac {-vdm/2}
 vcmv cmnode cmdrive dc 0 ac {vcmv}
 vcmam cmnode cmgate dc 0
 icmi 0 cmnode dc 0 ac {icmi}
+
+* the same at the rx_cmhold sense, between the resistor midpoint and the error-pair gates
+vhmv holdnode holdmid dc 0 ac {vhmv}
+vhmam holdnode holdgate dc 0
+ihmi 0 holdnode dc 0 ac {ihmi}
 
 * a start near the working point, because gmin and source stepping fail on this loop
 .nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)={vdd-0.65} v(xdut.on)={vdd-0.65}
@@ -61,6 +67,23 @@ foreach scope a b
   let ix = i(vcmam)
   let iy = -i(vcmv)
   wrdata loop_cmi_{$scope}.txt ix iy
+
+  alterparam icmi=0
+  alterparam vhmv=1
+  reset
+  ac dec 20 1k 1g
+  let vx = v(holdnode)
+  let vy = v(holdmid)
+  wrdata loop_hmv_{$scope}.txt vx vy
+
+  alterparam vhmv=0
+  alterparam ihmi=1
+  reset
+  ac dec 20 1k 1g
+  let ix = i(vhmam)
+  let iy = -i(vhmv)
+  wrdata loop_hmi_{$scope}.txt ix iy
+  alterparam ihmi=0
 
   * operating point of the three analyses against the state a transient settles to, and the supply
   * current there with the common-mode loop closed

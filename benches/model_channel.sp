@@ -13,7 +13,7 @@ rrange rsrc range 1k
 iin 0 inp dc 0 ac 1
 
 * open at the pair gates, closed for dc through vgp and vgn
-xdut 0 ibias vcm inp inn outp outn range gp gn cmfb cmfb vdd vdd vdd vdd vdd rx_channel_open
+xdut 0 ibias vcm inp inn outp outn range gp gn cmfb cmfb hold hold vdd vdd vdd vdd vdd vdd rx_channel_open
 vgp gp inp dc 0 ac 0
 vgn gn inn dc 0 ac 0
 

@@ -7,7 +7,8 @@ vdd vdd 0 {vdd}
 xio vdd 0 ibias vcm inp inn outp outn 0 bench_io
 vrange rsrc 0 0
 rrange rsrc range 1k
-xdut 0 ibias vcm inp inn outp outn range inp inn cmfb cmfb vddbias vddfc vddout vddcmfb vddrange rx_channel_open
+xdut 0 ibias vcm inp inn outp outn range inp inn cmfb cmfb hold hold vddbias vddfc vddout vddcmfb vddrange vddhold
++ rx_channel_open
 
 * a start near the working point, because gmin and source stepping fail on this loop
 .nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)={vdd-0.65} v(xdut.on)={vdd-0.65}
@@ -16,9 +17,10 @@ vfc vdd vddfc 0
 vout vdd vddout 0
 vcmfb vdd vddcmfb 0
 vrng vdd vddrange 0
+vhold vdd vddhold 0
 
 .control
-save vdd vdd#branch vbias#branch vfc#branch vout#branch vcmfb#branch vrng#branch
+save vdd vdd#branch vbias#branch vfc#branch vout#branch vcmfb#branch vrng#branch vhold#branch
 tran 5n 3u
 meas tran itotal avg i(vdd) from=2u to=3u
 meas tran ibias avg i(vbias) from=2u to=3u
@@ -26,15 +28,17 @@ meas tran ifc avg i(vfc) from=2u to=3u
 meas tran iout avg i(vout) from=2u to=3u
 meas tran icmfb avg i(vcmfb) from=2u to=3u
 meas tran irange avg i(vrng) from=2u to=3u
+meas tran ihold avg i(vhold) from=2u to=3u
 let supply = v(vdd)[length(v(vdd))-1]
 * the 50 uA reference comes from vdd through the bench source and is counted in the total
 let power = -1000*supply*itotal
-let blocks = 1000*supply*(ibias + ifc + iout + icmfb + irange + 50u)
+let blocks = 1000*supply*(ibias + ifc + iout + icmfb + irange + ihold + 50u)
 let ma_bias = 1000*ibias
 let ma_fc = 1000*ifc
 let ma_out = 1000*iout
 let ma_cmfb = 1000*icmfb
 let ma_range = 1000*irange
+let ma_hold = 1000*ihold
 echo "power_mw = $&power"
 echo "blocks_mw = $&blocks"
 echo "i_bias_ma = $&ma_bias"
@@ -42,5 +46,6 @@ echo "i_fc_ma = $&ma_fc"
 echo "i_out_ma = $&ma_out"
 echo "i_cmfb_ma = $&ma_cmfb"
 echo "i_range_ma = $&ma_range"
+echo "i_hold_ma = $&ma_hold"
 .endc
 .end

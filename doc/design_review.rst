@@ -338,10 +338,12 @@ Review of the plan for the common-mode and drawing issues
    * - 35
      - A second common-mode path into rx_out would stay closed while the loop bench breaks only cmfb.
      - serious
-     - The design has one common-mode feedback path, which starts at cmfb, where the loop bench breaks it;
-       the pair's own path stays closed and is what the crossing-gain figure reads.
-     - loop bench, which also prints the supply current with the loop closed (supply_ma_a, 6.1 to 11.5
-       mA over the five corners).
+     - The two common-mode loops are each opened where their feedback starts, with the other loops
+       closed: rx_cmfb at cmfb and the input common-mode hold at its sense (holdmid and holdgate of
+       rx_channel_open). The pair's own path stays closed and is what the crossing-gain figure reads.
+     - loop bench, rows pm_hold_a and pm_hold_b (at least 50 degrees) beside the cm rows; tests/
+       test_measure.py reads the hold of a macromodel against an ideal break within 1 degree. The bench
+       prints the supply current with every loop closed (SUPPLY_RANGE).
    * - 36
      - Magic's merged devices keep one finger's mismatch unless they carry mult, merge aggressive gives a
        fractional M, and junction areas change with merging.

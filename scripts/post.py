@@ -83,6 +83,21 @@ def loop(folder):
         for frequency, gain_db in crossings:
             print(f"cm_{scope}_crossing: {gain_db:.2f} dB at {frequency / 1e6:.4g} MHz")
         figure(f"cm_gm_{scope}_db", least)
+
+        # the input common-mode hold, read at its sense with the other loops closed
+        voltage = read_wrdata(os.path.join(folder, f"loop_hmv_{scope}.txt"), ["vx", "vy"])
+        current = read_wrdata(os.path.join(folder, f"loop_hmi_{scope}.txt"), ["ix", "iy"])
+        if not np.array_equal(voltage["frequency"], current["frequency"]):
+            raise MeasureError(f"range {scope}: the two hold injections have different frequencies")
+        gain = middlebrook(-voltage["vy"] / voltage["vx"], -current["iy"] / current["ix"])
+        crossing, margin = loop_margin(voltage["frequency"], gain)
+        least, crossings = crossing_gains(voltage["frequency"], gain)
+        figure(f"hold_{scope}_low_db", float(20 * np.log10(np.abs(gain[0]))))
+        figure(f"pm_hold_{scope}_deg", margin)
+        figure(f"fc_hold_{scope}_mhz", crossing / 1e6)
+        for frequency, gain_db in crossings:
+            print(f"hold_{scope}_crossing: {gain_db:.2f} dB at {frequency / 1e6:.4g} MHz")
+        figure(f"hold_gm_{scope}_db", least)
     op_settle(folder, "ab")
 
 

@@ -173,7 +173,12 @@ def test_loop_method_on_macromodel(tmp_path):
         ideal = read_wrdata(tmp_path / f"ideal_cm_{scope}.txt", ["vx", "vy"])
         _, margin = loop_margin(ideal["frequency"], -ideal["vy"] / ideal["vx"])
         assert probed[f"pm_cm_{scope}_deg"][0] == pytest.approx(margin, abs=1.0)
+        ideal = read_wrdata(tmp_path / f"ideal_hold_{scope}.txt", ["vx", "vy"])
+        crossing, margin = loop_margin(ideal["frequency"], -ideal["vy"] / ideal["vx"])
+        assert probed[f"pm_hold_{scope}_deg"][0] == pytest.approx(margin, abs=1.0)
+        assert probed[f"fc_hold_{scope}_mhz"][0] == pytest.approx(crossing / 1e6, rel=0.02)
     assert probed["pm_dm_a_deg"][0] != pytest.approx(probed["pm_dm_b_deg"][0], abs=1.0)
+    assert probed["pm_hold_a_deg"][0] != pytest.approx(probed["pm_hold_b_deg"][0], abs=1.0)
 
 
 # bandwidth

@@ -1,13 +1,16 @@
 loop method on a linear two-stage macromodel with the element
 * Known-answer case for the loop readings. The same macromodel is measured twice:
-* with the probes of the loop bench (series probes at the pair gates, double injection at cmfb)
-* and broken ideally, with each break terminated in a copy of the impedance it drives.
+* with the probes of the loop bench (series probes at the pair gates, double injection at cmfb
+* and at the input common-mode hold) and broken ideally, with each break terminated in a copy of
+* the impedance it drives. The hold is broken ideally in a third copy whose other loops are closed,
+* as they are while the probes read it.
 .include ../../benches/cmut.spice
 
 .param gm1=15m r1=1meg c1=1p gm2=40m r2=2k cc=13p rz=300 cload=105p
 .param gerr=2m rerr=10k cerr=0.5p rload=20k cgate=2p gcm=0.4m rsense=40k
 .param rf=200 cr=90p
-.param vdm=0 vcmv=0 icmi=0 vgate=0 vcmd=0
+.param ghold=24m rhold=1k chgate=5p
+.param vdm=0 vcmv=0 icmi=0 vgate=0 vcmd=0 vhmv=0 ihmi=0 vhgate=0
 
 .subckt amp gp gn outp outn cma cmc
 g1p n1p 0 gp gn {gm1/2}
@@ -39,6 +42,14 @@ cgp gp 0 {cgate}
 cgn gn 0 {cgate}
 .ends amp
 
+.subckt hold inp inn hmid hgate
+rhp inp hmid {rhold}
+rhn inn hmid {rhold}
+ghp inp 0 hgate 0 {ghold}
+ghn inn 0 hgate 0 {ghold}
+chg hgate 0 {chgate}
+.ends hold
+
 .subckt feedback inp inn outp outn
 xep inp 0 0 cmut
 xen inn 0 0 cmut
@@ -56,6 +67,10 @@ vpn gn inn dc 0 ac {-vdm/2}
 vcmv cmb cma dc 0 ac {vcmv}
 vcmam cmb cmc dc 0
 icmi 0 cmb dc 0 ac {icmi}
+xhold inp inn hmid hgate hold
+vhmv hb hmid dc 0 ac {vhmv}
+vhmam hb hgate dc 0
+ihmi 0 hb dc 0 ac {ihmi}
 
 * broken ideally
 xampi gpi gni outpi outni cmai cmci amp
@@ -67,6 +82,14 @@ cni inni 0 {cgate}
 vcmd cmci 0 dc 0 ac {vcmd}
 rti cmai 0 {rload}
 cci cmai 0 {cgate}
+xholdi inpi inni hci hci hold
+
+* the hold broken ideally, the other loops closed
+xamph inph innh outph outnh cmh cmh amp
+xfbh inph innh outph outnh feedback
+xholdh inph innh hmidh hgateh hold
+vhg hgateh 0 dc 0 ac {vhgate}
+chm hmidh 0 {chgate}
 
 .control
 set wr_singlescale
@@ -114,6 +137,26 @@ foreach scope a b
   let ix = i(vcmam)
   let iy = -i(vcmv)
   wrdata loop_cmi_{$scope}.txt ix iy
+  alterparam icmi=0
+  alterparam vhmv=1
+  alterparam vhgate=1
+  reset
+  ac dec 20 10 1g
+  let vx = v(hb)
+  let vy = v(hmid)
+  wrdata loop_hmv_{$scope}.txt vx vy
+  let vx = v(hgateh)
+  let vy = v(hmidh)
+  wrdata ideal_hold_{$scope}.txt vx vy
+  alterparam vhmv=0
+  alterparam vhgate=0
+  alterparam ihmi=1
+  reset
+  ac dec 20 10 1g
+  let ix = i(vhmam)
+  let iy = -i(vhmv)
+  wrdata loop_hmi_{$scope}.txt ix iy
+  alterparam ihmi=0
 end
 .endc
 .end

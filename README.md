@@ -1,6 +1,6 @@
 # sahel-echo
 
-sahel-echo is a fully differential transimpedance receiver for one element of a capacitive micromachined ultrasonic transducer (CMUT) array, built on SKY130 for 1.62 to 1.98 V and 0 to 85 °C. It converts the element current to a differential voltage with 200 Ω (range A) or 400 Ω (range B) of transimpedance, selected by a static pin, and reaches at least 5 MHz of bandwidth with the element's full 915 pF on the summing node. The channel is a two-stage operational amplifier (PMOS-input folded cascode and class-AB output stage with floating-transistor quiescent control and Miller compensation with nulling resistors), a continuous-time common-mode loop that holds the outputs at 0.7 V, and the range network of Rf, Cr and transmission gates.
+sahel-echo is a fully differential transimpedance receiver for one element of a capacitive micromachined ultrasonic transducer (CMUT) array, built on SKY130 for 1.62 to 1.98 V and 0 to 85 °C. It converts the element current to a differential voltage with 200 Ω (range A) or 400 Ω (range B) of transimpedance, selected by a static pin, and reaches at least 5 MHz of bandwidth with the element's full 915 pF on the summing node. The channel is a two-stage operational amplifier (PMOS-input folded cascode and class-AB output stage with floating-transistor quiescent control and Miller compensation with nulling resistors), a continuous-time common-mode loop that holds the outputs at 0.7 V, an input common-mode hold that takes the element's common-mode current at the summing nodes, and the range network of Rf, Cr and transmission gates.
 
 ```
                       range ──────────────────────┐
@@ -16,7 +16,8 @@ sahel-echo is a fully differential transimpedance receiver for one element of a 
                     cmfb  │   ┌──────────┐      │                                │
                           └───┤ rx_cmfb  │◄─────┘         vcm (0.7 V) ───────────┘
                               └──────────┘
-  ibias ──► rx_bias ──► vbp, vbpc, vbnc, vbn for rx_fc, rx_out and rx_cmfb
+  ibias ──► rx_bias ──► vbp, vbpc, vbnc, vbn, vbtc and pw for rx_fc, rx_out, rx_cmfb and rx_cmhold
+  rx_cmhold: senses inp and inn, injects equal currents into both, reference from outp and outn
 ```
 
 Only SIGNOFF PASS from `signoff run signoff/sahel_echo.toml` is signed off. The present state is SIGNOFF PASS for the channel and for each drawn block (`.ci/run` of 2026-12-25 on a clean clone). signoff/pending still lists a stretch row and two items outside the locked corners and rows, which gate nothing. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its limit, typical and worst figure, the idle power at each corner, the areas, the real-number model and the curves.

@@ -1,8 +1,8 @@
 # sahel-echo datasheet
 
-sahel-echo is a fully differential transimpedance receiver for one element of a capacitive micromachined ultrasonic transducer (CMUT) array in SKY130. It takes the element current on inp, with an identical dummy element on inn, and gives a differential voltage of 200 Ω (range A) or 400 Ω (range B) times that current, at least 5 MHz wide with the element's full 915 pF on the summing node. The amplifier is a PMOS-input folded cascode (rx_fc) driving a class-AB output stage with floating-transistor quiescent control and Miller compensation with nulling resistors (rx_out). A continuous-time common-mode loop (rx_cmfb) holds both outputs at vcm, the range network (rx_range) holds Rf ∥ Cr for each range and the range A switches, and rx_bias makes the cascode bias from one bench current.
+sahel-echo is a fully differential transimpedance receiver for one element of a capacitive micromachined ultrasonic transducer (CMUT) array in SKY130. It takes the element current on inp, with an identical dummy element on inn, and gives a differential voltage of 200 Ω (range A) or 400 Ω (range B) times that current, at least 5 MHz wide with the element's full 915 pF on the summing node. The amplifier is a PMOS-input folded cascode (rx_fc) driving a class-AB output stage with floating-transistor quiescent control and Miller compensation with nulling resistors (rx_out). A continuous-time common-mode loop (rx_cmfb) holds both outputs at vcm, an input common-mode hold (rx_cmhold) takes the common-mode half of the element current at the summing nodes, the range network (rx_range) holds Rf ∥ Cr for each range and the range A switches, and rx_bias makes the cascode bias from one bench current.
 
-Every transistor figure here comes from ngspice with rx_fc and rx_out extracted from their layouts by Magic (capacitance only) and rx_bias, rx_cmfb and rx_range as schematics with their junction areas, estimated wire loads and MIM bottom plates. The run is named beside each figure.
+Every transistor figure here comes from ngspice with rx_fc and rx_out extracted from their layouts by Magic (capacitance only) and rx_bias, rx_cmfb, rx_range and rx_cmhold as schematics with their junction areas, estimated wire loads and MIM bottom plates. The run is named beside each figure.
 
 ## Conditions and ports
 
@@ -159,7 +159,7 @@ The plots are made by `make datasheet-plots` (scripts/plot_datasheet.py), `make 
 - The kit's MIM model has no bottom plate. Its substrate capacitance is estimated at 12.4 aF/µm² and 41 aF/µm of perimeter and added to the schematic blocks. The drawn blocks have it from extraction.
 - The kit's res_high_po model has its voltage coefficients commented out, so the THD figures treat Rf as linear.
 - ngspice devices are silent in a transient, so every noise figure comes from .noise at the operating point. The model's noise is fitted to it.
-- rx_bias, rx_cmfb and rx_range are not drawn. Their figures use the schematic with estimated wire loads, and their area is an estimate.
+- rx_bias, rx_cmfb, rx_range and rx_cmhold are not drawn. Their figures use the schematic with estimated wire loads, and their area is an estimate.
 - Extraction is of capacitance only, with no resistance and no inductance.
 - Crossings of supply, temperature and passives outside the five corners were run once outside CI (the design note "Crossings of process, supply, temperature and passives").
 - The overload run was made at tt, ss_cold and ff_cold only (the design note "Overload recovery in range B"). It recovers to 10 mV in 1.66, 2.09 and 0.56 µs after the burst.

@@ -2,6 +2,8 @@
 
 The output common mode is held at vcm (0.7 V) by one loop. rx_cmfb senses the outputs through two 41 kΩ resistors, passes the midpoint through a pole-zero lag (4.9 kΩ and 68 pF to vss), and compares it with vcm in two offset pairs. Its output diode mirrors the error into the cmfb sinks of rx_fc (xmcp and xmcn), which set the current left for the folded nodes and so the common mode of op and on, and through rx_out the common mode of the outputs.
 
+The input common mode has a loop of its own. rx_cmhold senses the midpoint of inp and inn, compares it with the output common mode low-passed at about 70 kHz, and injects equal currents into both summing nodes, about 24 mS per side at 3 MHz (the design note "Range A distortion"). It takes the common-mode half of the element current that would otherwise flow through Rf, and it also holds the input common mode still for the pair's own path described below.
+
 ## The pair's common-mode path
 
 The element sits on inp alone, so half of its current reaches the summing nodes as common mode, and the input common mode follows the output common mode through Rf. The input pair turns a rise of the input common mode into a rise of the common source. Without a tail cascode the tail's output conductance then gives less current, the folded nodes rise, and the output common mode moves the same way as the input: a positive path A from the outputs back to themselves that does not pass through rx_cmfb. The return ratio read at cmfb is therefore
@@ -16,7 +18,7 @@ The means chosen cut A at its cause. rx_fc's tail (xmtail) has a cascode (xmtc, 
 
 The lag leg is 4.9 kΩ (l = 14 µm). It sets L1 above the lag zero, and so how far below crossover the return ratio comes back through 180°: with 3.3 kΩ the least crossing gain at ss_cold_rc_low was 21.5 dB in range A, with 4.9 kΩ 25.0 dB (schematic, loop bench).
 
-The loop bench breaks the loop at cmfb, the only point where the rx_cmfb path starts; there is no second common-mode path into rx_out. The pair's path A is not a separate feedback path from cmfb and stays closed while the loop is read, which is what the crossing-gain figure is for. The bench prints the phase of T at 1 kHz, the least |T| at any ±180° crossing below the last crossover (cm_gm_a_db and cm_gm_b_db, rows cm_gain_margin_a and cm_gain_margin_b, at least 20 dB), and the supply current with the loop closed.
+The loop bench reads each common-mode loop where its feedback starts, with the other loops closed, by double injection. The rx_cmfb loop is opened at cmfb, between the rx_cmfb output and the rx_fc cmfb gates (cmdrive and cmgate of rx_channel_open). The hold is opened at its sense, between the resistor midpoint and the error-pair gates (holdmid and holdgate). The pair's path A is not a separate feedback path and stays closed in both readings, which is what the crossing-gain figure is for. The hold's reference, the output common mode through 70 kHz of low-pass, is a second path from the outputs back to themselves, and the cmfb reading includes it. The bench prints the phase of T at 1 kHz, the least |T| at any ±180° crossing below the last crossover (cm_gm_a_db and cm_gm_b_db, rows cm_gain_margin_a and cm_gain_margin_b, at least 20 dB), the hold's phase margin and crossover (rows pm_hold_a and pm_hold_b, at least 50°), and the supply current with every loop closed.
 
 ## Figures
 
@@ -28,15 +30,20 @@ FIGURES
 |---|---|
 | lag reshaping alone, old tail (3.3 kΩ with 33 pF, 22 pF, 10 kΩ with 22 or 10 pF, 1.5 kΩ with 68 pF) | least crossing gain about 15 dB at best (schematic, ss_cold_rc_low) |
 | input common-mode loop injecting equal currents into inp and inn | not built: a fast loop on the 915 pF summing node, and its noise counts in noise_b |
-| tail cascode with the pair's well forward-biased (kept) | every crossing gain at least 20 dB, tone rows met, see above |
+| tail cascode with the pair's well forward-biased (kept) | every crossing gain at least 20 dB and the tone rows met, but range A THD at ss_cold_rc_low −40.6 dBc extracted |
+| input common-mode hold (rx_cmhold) beside the tail cascode (kept) | crossing gains above 40 dB, range A THD met, see "Range A distortion" |
 
 A catch device on the common source and folding sinks that track the tail cannot cut A below one, as the plan's review showed (the design review, findings 33 and 34), so they were not tried.
 
 ## Costs
 
-Range A distortion at ss_cold_rc_low. With the old tail the output common mode followed the input common mode at 3 MHz (voc/vic = 0.84 at −3°), so little common-mode current flowed through Rf. With the cascode voc/vic is 0.22 at 42°, the common-mode current (vic − voc)/Zf flows into the class-AB output stage, and its even-order curvature turns it into a second harmonic of the differential output. thd_a at ss_cold_rc_low went from −46.1 dBc to THD_NEW (design note "Range A THD"). An ideal tail current gives the same figure, so the pair's transconductance is not the cause.
+Range A distortion. With the old tail the output common mode followed the input common mode at 3 MHz (voc/vic = 0.84 at −3°), so little common-mode current flowed through Rf. With the cascode alone voc/vic is 0.22 at 42°, the common-mode current (vic − voc)/Zf flows into the class-AB output stage, and thd_a at ss_cold_rc_low fell from −46.1 dBc to −40.6 dBc extracted. rx_cmhold takes that current at the summing nodes instead, and thd_a is met again (the design note "Range A distortion").
 
-Noise. The forward bias alone raised range B's input noise at 3 MHz at tt from 91.3 to 94.6 pA/√Hz and the cascode to 100.7 (schematic, noise bench). A capacitor on pw or on vbtc changes nothing, and the cause is not found.
+Noise. The forward bias alone raised range B's input noise at 3 MHz at tt from 91.3 to 94.6 pA/√Hz and the cascode to 100.7 (schematic, noise bench). A capacitor on pw or on vbtc changes nothing, and the cause is not found. The hold adds about 4 pA/√Hz more at 3 MHz.
+
+Power. rx_cmhold draws 1.8 mA at tt and 2.1 mA at ff_cold, most of it in the injectors.
+
+The hold was added after the tail cascode. Whether the cascode and the forward-biased well are still needed beside it was not tried.
 
 ## History
 

@@ -2,7 +2,7 @@
 
 Range A THD (thd bench, 3 MHz, 1.0 Vpp differential output, at most −45 dBc) is set by the second harmonic, and its worst corner is ss_cold_rc_low. The element sits on inp alone, so half of its current reaches the summing nodes as common mode and the input common mode swings by tens of millivolts at 3 MHz. Whatever part of that swing the output common mode does not follow drives a common-mode current (vic − voc)/Zf through each Rf ∥ Cr into the class-AB output stage, whose curvature mixes it with the differential current and gives HD2 in the differential output.
 
-Once the tail of rx_fc was cascoded to make the common-mode loop stable by design (the design note "Common-mode loop reading and compensation"), the output common mode no longer followed the input (voc/vic fell from 0.84 to 0.22 at 3 MHz) and range A THD at ss_cold_rc_low fell to −41.5 dBc on the schematic and −40.6 dBc extracted.
+Once the tail of rx_fc was cascoded to make the common-mode loop stable by design (the design note "Common-mode loop"), the output common mode no longer followed the input (voc/vic fell from 0.84 to 0.22 at 3 MHz) and range A THD at ss_cold_rc_low fell to −41.5 dBc on the schematic and −40.6 dBc extracted.
 
 ## Input common-mode hold
 
