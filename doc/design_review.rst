@@ -265,18 +265,20 @@ schematic, unless another run is named.
        dB of gain left.
      - serious
      - A tail cascode in rx_fc cuts the positive path at its cause, and the pair's well is forward-biased
-       from rx_bias to give the cascode headroom at 1.62 V; the rx_cmfb lag leg is 4.9 kohm (the design
-       note "Common-mode loop").
-     - tone bench at the five corners in CI, rows tone_cm and tone_cm_1mhz: worst 32.2 and 51.5 mV
-       (ss_cold_rc_low) against 100 and 300. At the crossings ss, 1.62 V, 85 C and ff, 1.62 V, 85 C, both
-       with low passives: 21.2 and 19.1 mV, 15.5 and 19.0 mV (``--at``, outside CI).
+       from rx_bias to give the cascode headroom at 1.62 V; the rx_cmfb lag leg is 4.9 kohm. An input
+       common-mode hold (rx_cmhold) takes the element's common-mode current at the summing nodes, which
+       the cascode had pushed through Rf into the output stage (the design notes "Common-mode loop" and
+       "Range A distortion").
+     - tone bench at the five corners in CI, rows tone_cm and tone_cm_1mhz: worst 33.0 mV (ss_cold) and
+       27.6 mV (ss_cold_rc_low) against 100 and 300. At the crossings ss, 1.62 V, 85 C and ff, 1.62 V,
+       85 C, both with low passives: 20.9 and 18.2 mV, 16.0 and 13.5 mV (``--at``, outside CI).
    * - 28
      - The sense bypass in rx_cmfb uses nfet_01v8_lvt, outside the four kit devices allowed, and treats
        only the start-up symptom of finding 27.
      - serious
      - Bypass removed.
-     - tests/test_cells.py fails on any other kit device in cells/; startup at the five corners without the bypass:
-       6.08 us worst (ss_cold), 4.27 us at ss_cold_rc_low.
+     - tests/test_cells.py fails on any other kit device in cells/; startup at the five corners
+       without the bypass: 6.23 us worst (ss_hot), 4.35 us at ss_cold_rc_low.
    * - 29
      - The benches cannot see a conditionally stable loop: the loop reading keeps the last crossover, and
        the mismatch bench averages a window that starts from the operating point.
@@ -284,8 +286,8 @@ schematic, unless another run is named.
      - The loop bench prints the common-mode return ratio's phase at 1 kHz and the least gain at any
        180-degree crossing below crossover; the mismatch bench kicks the inputs with 0.5 mA of common-mode
        current for 200 ns and reads the extremes of its window.
-     - tests/test_cm_readings.py; rows cm_gain_margin_a and cm_gain_margin_b (at least 20 dB): worst 21.0
-       and 24.5 dB (ss_cold_rc_low, ss_cold), phase at 1 kHz 179.4 to 179.7 degrees; mc_vocm and mc_vod
+     - tests/test_cm_readings.py; rows cm_gain_margin_a and cm_gain_margin_b (at least 20 dB): worst 43.7
+       dB in both ranges (ss_cold_rc_low), phase at 1 kHz -176.7 to -179.1 degrees; mc_vocm and mc_vod
        from the window's extremes.
    * - 30
      - model_zt_b at 3 MHz hardly depends on the fitted amplifier, range A is never compared, and the
@@ -294,7 +296,8 @@ schematic, unless another run is named.
      - The model's amplifier gains a zero; rows model_err_a_db, model_err_b_db, model_err_a_deg and
        model_err_b_deg on the worst error from 100 kHz to 1.5 times the bandwidth; the datasheet names
        the source of A0, GBP, p2 and the zero and says that the model has no common-mode path.
-     - model bench at the five corners: MODEL_ERR.
+     - model bench at the five corners: within 0.9 dB and 6 degrees, apart from range A at
+       ss_cold_rc_low, 3.26 dB at the top of its band, which signoff/pending lists with its records.
    * - 31
      - rx_out's control source runs in triode, source and sink differ by 16 %, and the quiescent current
        spreads from 2.0 to 15.8 mA per side, 37 mW idle at ff_cold.
@@ -302,13 +305,18 @@ schematic, unless another run is named.
      - The pfet cascodes take their gate from their own replica at their own density, and the floating
        pfet loop and the output pfets are l = 0.16 um (the design note "rx_out quiescent current spread").
      - iq bench in ``signoff run signoff/rx_out.toml``: 2.18 to 4.82 mA per side at the five corners
-       (row iq_out, 2.0 to 5.3 mA); idle power in the datasheet, 22.8 mW at ff_cold (loop bench).
+       (row iq_out, 2.0 to 5.3 mA); idle power in the datasheet, 22.8 mW at ff_cold before the input
+       common-mode hold and 27.0 mW with it (startup bench), against the 25 mW goal, listed in
+       signoff/pending.
    * - 32
      - CI took 61 minutes on 8 cores because the extracted netlists keep one device per finger.
      - serious
      - ``make extract`` builds Magic's merge of parallel fingers with mult and the fingers' junctions, and
-       each configuration names it as the cell's extracted netlist (the design note "Merged extraction of the drawn blocks").
-     - CI_TIME
+       each configuration names it as the cell's extracted netlist (the design note "Merged extraction
+       of the drawn blocks").
+     - tests/test_merged_extraction.py; ``signoff run signoff/sahel_echo.toml`` took 327 s on 8 cores
+       with the merged netlists (spec 164 s, the three faults 161 s); ``.ci/run`` prints its own time on
+       its last line.
 
 Review of the plan for the common-mode and drawing issues
 ---------------------------------------------------------
@@ -343,7 +351,7 @@ Review of the plan for the common-mode and drawing issues
        rx_channel_open). The pair's own path stays closed and is what the crossing-gain figure reads.
      - loop bench, rows pm_hold_a and pm_hold_b (at least 50 degrees) beside the cm rows; tests/
        test_measure.py reads the hold of a macromodel against an ideal break within 1 degree. The bench
-       prints the supply current with every loop closed (SUPPLY_RANGE).
+       prints the supply current with every loop closed (7.65 to 13.65 mA over the five corners).
    * - 36
      - Magic's merged devices keep one finger's mismatch unless they carry mult, merge aggressive gives a
        fractional M, and junction areas change with merging.
@@ -351,7 +359,8 @@ Review of the plan for the common-mode and drawing issues
      - mult = M on every merged device, merge conservative, the fingers' junctions per merged device.
      - tests/test_merged_extraction.py (spread of a merged device against its nf form, per-net junction
        check); the mismatch bench once merged and once with one device per finger: sigma of vocm_err_mv
-       10.7 and 10.6 mV, of vod_mv 0.58 and 0.50 mV (the design note "Merged extraction of the drawn blocks").
+       10.7 and 10.6 mV, of vod_mv 0.58 and 0.50 mV, before the input common-mode hold (the design note
+       "Merged extraction of the drawn blocks").
    * - 37
      - One extracted layout of the whole channel would join the nets that the loop and power benches
        open.

@@ -20,32 +20,50 @@ sahel-echo is a fully differential transimpedance receiver for one element of a 
   rx_cmhold: senses inp and inn, injects equal currents into both, reference from outp and outn
 ```
 
-Only SIGNOFF PASS from `signoff run signoff/sahel_echo.toml` is signed off. The present state is SIGNOFF PASS for the channel and for each drawn block (`.ci/run` of 2026-12-25 on a clean clone). signoff/pending still lists a stretch row and two items outside the locked corners and rows, which gate nothing. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its limit, typical and worst figure, the idle power at each corner, the areas, the real-number model and the curves.
+Only SIGNOFF PASS from `signoff run signoff/sahel_echo.toml` is signed off. The present state is SIGNOFF OPEN for the channel, with every locked row met and one project row, the model's range A error at ss_cold_rc_low, listed in signoff/pending, and SIGNOFF PASS for each drawn block (`.ci/run` of 2026-12-25 on a clean clone). signoff/pending also lists two stretch rows, the idle power goal at ff_cold, the kit's missing resistor voltage coefficient and the four blocks not drawn yet, which gate nothing. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its limit, typical and worst figure, the idle power at each corner, the areas, the real-number model and the curves.
 
 ## Results
 
-rx_fc and rx_out are drawn (layout/), and every bench simulates them as extracted by Magic (capacitance only) with rx_bias, rx_cmfb and rx_range as schematics with estimated wire loads and MIM bottom plates. The figures below come from `signoff run signoff/sahel_echo.toml` within `.ci/run` of 2026-12-25 on a clean clone, over the five corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, res and cap high), ss_hot (1.62 V, 85 °C, high), ff_cold (1.98 V, 0 °C, low) and ss_cold_rc_low (1.62 V, 0 °C, low).
+rx_fc and rx_out are drawn (layout/), and every bench simulates them as extracted by Magic (capacitance only, parallel fingers merged with their mismatch multipliers) with rx_bias, rx_cmfb, rx_range and rx_cmhold as schematics with estimated wire loads and MIM bottom plates. The table below is the datasheet's, printed by `python3 scripts/datasheet_rows.py build/signoff/sahel_echo/spec/values.csv signoff/sahel_echo.limits.toml signoff/sahel_echo.toml` from the run `signoff run signoff/sahel_echo.toml` of 2026-12-25, over the five corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, res and cap high), ss_hot (1.62 V, 85 °C, high), ff_cold (1.98 V, 0 °C, low) and ss_cold_rc_low (1.62 V, 0 °C, low).
 
-| Row | Limit | tt | Worst (corner) | Met |
-|---|---|---|---|---|
-| Range A bandwidth, bw_a | ≥ 5 MHz | 8.50 MHz | 6.64 MHz (ss_hot) | yes |
-| Range B bandwidth, bw_b | ≥ 4 MHz | 6.51 MHz | 5.08 MHz (ss_hot) | yes |
-| Range B input noise at 3 MHz, noise_b | ≤ 150 pA/√Hz | 91.1 pA/√Hz | 107.5 pA/√Hz (ss_hot) | yes, stretch row at 100 missed |
-| Differential margin, pm_dm_a / pm_dm_b | ≥ 50° | 72.9° / 71.2° | 53.9° / 55.3° (ss_cold_rc_low) | yes |
-| Common-mode margin, pm_cm_a / pm_cm_b | ≥ 50° | 68.3° / 73.1° | 51.2° / 62.9° (ss_cold_rc_low) | yes |
-| Range A THD, 3 MHz, 1.0 Vpp, thd_a | ≤ −45 dBc | −46.6 dBc | −45.8 dBc (ss_cold_rc_low) | yes |
-| Output common-mode error, 30 samples, mc_vocm | ±50 mV | | −31.6 to +11.6 mV (ss_cold) | yes |
-| Output offset, 30 samples, mc_vod | ±10 mV | | −0.96 to +1.57 mV (ss_cold) | yes |
-| Supply power, power | ≤ 28 mW | 16.4 mW | (tt only) | yes |
-| Pulse-echo error at tt, echo_tt | ±1.5 dB | +0.33 dB (A), +0.32 dB (B) | | yes |
-| Pulse-echo error, echo | ±3 dB | +0.33 dB | +1.16 dB (ss_hot, A), −0.79 dB (ff_cold, A) | yes |
-| Settling after start, startup | ≤ 10 µs | 2.6 µs (ramp), 4.0 µs (preset) | 6.0 µs (ff_cold, preset) | yes |
-| Model against transistors, model_zt_b | ±1 dB | −0.00 dB | +0.29 dB (ss_hot) | yes |
-| Model's range ratio, model_range_ratio | 5.72 to 6.32 dB | 6.03 dB | 6.02 dB (ss_cold_rc_low) | yes |
+| Row | Limit | tt | Worst (where) | Met | Source | Bench |
+|---|---|---|---|---|---|---|
+| bw_a | ≥ 5 MHz | 8.426 MHz | 6.572 MHz (ss_hot) | yes | extracted | ac |
+| bw_b | ≥ 4 MHz | 6.348 MHz | 4.947 MHz (ss_hot) | yes | extracted | ac |
+| bw_b_stretch | ≥ 5 MHz | 6.348 MHz | 4.947 MHz (ss_hot) | no (stretch) | extracted | ac |
+| noise_b | ≤ 150 pA/rtHz | 105 pA/rtHz | 119 pA/rtHz (ss_hot) | yes | extracted | noise |
+| noise_b_stretch | ≤ 100 pA/rtHz | 105 pA/rtHz | 119 pA/rtHz (ss_hot) | no (stretch) | extracted | noise |
+| pm_dm_a | ≥ 50 deg | 69.99 deg | 53.67 deg (ss_cold_rc_low) | yes | extracted | loop |
+| pm_dm_b | ≥ 50 deg | 69.45 deg | 55.7 deg (ss_cold_rc_low) | yes | extracted | loop |
+| pm_cm_a | ≥ 50 deg | 72.69 deg | 67.96 deg (ss_cold_rc_low) | yes | extracted | loop |
+| pm_cm_b | ≥ 50 deg | 73.13 deg | 67.52 deg (ss_cold_rc_low) | yes | extracted | loop |
+| tone_cm | ≤ 100 mV | 14.26 mV | 32.95 mV (ss_cold) | yes | extracted | tone |
+| tone_cm_1mhz | ≤ 300 mV | 13.41 mV | 27.57 mV (ss_cold_rc_low) | yes | extracted | tone |
+| thd_a | ≤ -45 dBc | -50.92 dBc | -48.8 dBc (ff_cold) | yes | extracted | thd |
+| mc_vocm | -50 to 50 mV |  | -31.75 mV (ss_cold sample 4) | yes | extracted | mismatch |
+| mc_vod | -10 to 10 mV |  | -4.524 mV (ss_cold sample 30) | yes | extracted | mismatch |
+| power | ≤ 28 mW | 18.17 mW | 18.17 mW (tt) | yes | extracted | power |
+| echo_tt | -1.5 to 1.5 dB | 0.6668 dB | 0.6668 dB (tt) | yes | extracted | echo |
+| echo | -3 to 3 dB | 0.6668 dB | 1.531 dB (ss_hot) | yes | extracted | echo |
+| startup | ≤ 10 us | 3.149 us | 6.228 us (ss_hot) | yes | extracted | startup |
+| model_zt_b | -1 to 1 dB | -0.05351 dB | -0.1534 dB (ss_hot) | yes | model against extracted | model |
+| op_settle_ac | ≤ 1 mV | 3.91e-05 mV | 0.006968 mV (ff_cold) | yes | extracted | ac |
+| op_settle_noise | ≤ 1 mV | 4e-05 mV | 0.006968 mV (ff_cold) | yes | extracted | noise |
+| op_settle_loop | ≤ 1 mV | 3.9e-05 mV | 0.006968 mV (ff_cold) | yes | extracted | loop |
+| cm_gain_margin_a | ≥ 20 dB | 46.96 dB | 43.7 dB (ss_cold_rc_low) | yes | extracted | loop |
+| cm_gain_margin_b | ≥ 20 dB | 46.97 dB | 43.69 dB (ss_cold_rc_low) | yes | extracted | loop |
+| pm_hold_a | ≥ 50 deg | 99.71 deg | 95.76 deg (ss_hot) | yes | extracted | loop |
+| pm_hold_b | ≥ 50 deg | 90.27 deg | 85.27 deg (ss_cold) | yes | extracted | loop |
+| range_ron | ≤ 10 ohm |  | 1.321 ohm (ss_cold) | yes | schematic, switch alone | range_ron |
+| model_range_ratio | 5.72 to 6.32 dB | 6.027 dB | 6.027 dB (ff_cold) | yes | model against extracted | model |
+| model_err_a_db | ≤ 1 dB | 0.6065 dB | 3.263 dB (ss_cold_rc_low) | no | model against extracted | model |
+| model_err_b_db | ≤ 1 dB | 0.1964 dB | 0.8097 dB (ss_cold_rc_low) | yes | model against extracted | model |
+| model_err_a_deg | ≤ 10 deg | 2.481 deg | 5.733 deg (ss_cold_rc_low) | yes | model against extracted | model |
+| model_err_b_deg | ≤ 10 deg | 3.278 deg | 3.983 deg (ss_hot) | yes | model against extracted | model |
 
-Before the sense bypass in rx_cmfb, the ramp case at ss_cold ended in a rail-to-rail common-mode limit cycle and read 18 µs, the whole span after the start (the design note "Common-mode loop on the extracted core"). mc_vocm moved from −24.8 to +22.3 mV before the bypass to −31.6 to +11.6 mV with it. The bypass diodes carry no current at the working point, so the move is taken to come from the mismatch that the added devices change in every sample, but that was not checked. The three planted faults, the range switch's gate drives swapped (caught by echo_tt and by model_range_ratio), the CMFB error amplifier's inputs swapped (startup) and a pair finger on the wrong drain in rx_fc (lvs of signoff/rx_fc.toml), are [[fault]] entries of the configurations.
+The common-mode loop is stable by design. A full-scale 1 MHz tone in range A at ss_cold, which drove the first design into a rail-to-rail common-mode limit cycle, moves the output common mode by 26.6 mV, and the least common-mode return ratio at any 180° crossing below crossover is 43.7 dB. rx_fc's tail is cascoded, with the pair's well forward-biased to give it headroom, and the input common-mode hold takes the element's common-mode current at the summing nodes (the design notes "Common-mode loop" and "Range A distortion"). The sense bypass of the earlier design is gone, and startup is met without it at every corner. The three planted faults, the range switch's gate drives swapped (caught by echo_tt and by model_range_ratio), the CMFB error amplifier's inputs swapped (startup) and a pair finger on the wrong drain in rx_fc (lvs of signoff/rx_fc.toml), are [[fault]] entries of the configurations.
 
-rx_fc (22254 µm²) and rx_out (48920 µm²) pass `signoff run signoff/rx_fc.toml` and `signoff run signoff/rx_out.toml` with zero DRC errors in the KLayout deck and Magic's full rules and an LVS match. Their layouts, from `make layout-plots`:
+rx_fc (24803 µm²) and rx_out (55118 µm²) pass `signoff run signoff/rx_fc.toml` and `signoff run signoff/rx_out.toml` with zero DRC errors in the KLayout deck and Magic's full rules and an LVS match. Their layouts, from `make layout-plots`:
 
 ![rx_fc layout](doc/rx_fc_layout.png) ![rx_out layout](doc/rx_out_layout.png)
 
@@ -65,7 +83,7 @@ rx_fc (22254 µm²) and rx_out (48920 µm²) pass `signoff run signoff/rx_fc.tom
 
 Every target that simulates draws and extracts the layouts first, so each works on a fresh clone. The long records use runs that are already in build/ when they are there, so after a design change the run folders named in the Makefile are removed first.
 
-The project needs `signoff` (the sign-off command, with `signoff help`), ngspice 45, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, Icarus Verilog 13 for the model, a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and Python 3 with venv. The Makefile installs numpy, pytest and matplotlib from PyPI into build/venv. `.ci/run` checks for these, prints signoff/pending and calls `make test`. The whole CI run on a clean clone took 61 minutes on 8 cores (`.ci/run`, 2026-12-25), of which the channel's spec check took 38 minutes and its three faults 19, over the 30-minute aim, because each extracted channel holds about 2,200 transistor fingers and needs about 2 GB in ngspice.
+The project needs `signoff` (the sign-off command, with `signoff help`), ngspice 45, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, Icarus Verilog 13 for the model, a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and Python 3 with venv. The Makefile installs numpy, pytest and matplotlib from PyPI into build/venv. `.ci/run` checks for these, prints signoff/pending and calls `make test`. `.ci/run` prints its time on its last line. With the drawn blocks simulated from their merged extraction (56 devices in place of 2,340 fingers), `signoff run signoff/sahel_echo.toml` took 327 s on 8 cores (2026-12-25), against 38 minutes for the spec check and 19 for the faults, and 61 minutes for the whole CI run, before.
 
 While designing, one bench at one corner runs with `signoff sim signoff/sahel_echo.toml BENCH --corner tt` (add `--schematic` to simulate the drawn blocks from their schematics), and all five corners of one bench with `signoff sim signoff/sahel_echo.toml BENCH`. `signoff extract signoff/rx_fc.toml rx_fc` extracts one drawn block and matches it in seconds.
 
@@ -119,4 +137,4 @@ Settling is counted when both outputs stay within 10 mV of their final values. A
 
 ## Open items
 
-signoff/pending lists the rows not yet met, each with its reason and best figure: the range B noise stretch row, range A THD at the extracted crossing ss, 1.62 V, 85 °C with low passives, and the res_high_po voltage coefficient that the kit leaves out. The model's THD record is 7 dB better than the transistors at 1.0 Vpp, because it holds the output stage's distortion and not the input pair's (the design note "Real-number model of the channel"). ngspice reaches the operating point only through its transient fallback in some benches at the slow corners, which signoff notes; the op_settle rows hold each small-signal bench's operating point within 1 mV of the settled transient (the design note "Operating point convergence"). Design failures and their fixes are kept in doc/notes/.
+signoff/pending lists what is not met yet, each with its reason and best figure: the model's range A error at ss_cold_rc_low (3.26 dB against 1 dB, at the top of its band), the range B noise and bandwidth stretch rows, the idle power at ff_cold (27.0 mW against the 25 mW goal), the res_high_po voltage coefficient that the kit leaves out, and rx_range, rx_cmfb, rx_bias and rx_cmhold, which are not drawn yet. The model's THD record is 8 dB better than the transistors at 1.0 Vpp, because it holds the output stage's distortion and not the input pair's (the design note "Real-number model of the channel"). ngspice reaches the operating point only through its transient fallback in some benches at the slow corners, which signoff notes; the op_settle rows hold each small-signal bench's operating point within 1 mV of the settled transient (the design note "Operating point convergence"). Design failures and their fixes are kept in doc/notes/.

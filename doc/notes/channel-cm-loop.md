@@ -22,7 +22,26 @@ The loop bench reads each common-mode loop where its feedback starts, with the o
 
 ## Figures
 
-FIGURES
+Every figure here is from the run `signoff run signoff/sahel_echo.toml` of 2026-12-25 (loop and tone benches), with rx_fc and rx_out extracted by the merged extraction and the other blocks schematic.
+
+| Corner | cm_gm_a / cm_gm_b (dB) | Phase at 1 kHz, A / B (°) | pm_cm_a / pm_cm_b (°) | pm_hold_a / pm_hold_b (°) | tone_cm (mV) | tone_cm_1mhz (mV) | Supply (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 47.0 / 47.0 | −178.2 / −178.1 | 72.7 / 73.1 | 99.7 / 90.3 | 14.3 | 13.4 | 10.10 |
+| ss_cold | 43.9 / 43.9 | −176.7 / −176.7 | 72.7 / 73.3 | 96.5 / 85.3 | 33.0 | 26.6 | 7.65 |
+| ss_hot | 48.7 / 48.7 | −176.9 / −176.8 | 74.8 / 75.3 | 95.8 / 91.1 | 21.4 | 19.4 | 9.32 |
+| ff_cold | 46.1 / 46.1 | −179.1 / −179.1 | 71.9 / 72.4 | 103.0 / 98.8 | 16.3 | 13.6 | 13.65 |
+| ss_cold_rc_low | 43.7 / 43.7 | −177.7 / −177.6 | 68.0 / 67.5 | 102.0 / 88.9 | 32.1 | 27.6 | 7.72 |
+
+The return ratio starts near 180° at every corner, so the pair's path is still above one at low frequency, and the only crossing below crossover is the one at 1 kHz, where |T| is the rx_cmfb path's advantage over A. That advantage is the same in both ranges. Before the hold, with the tail cascode alone, the least crossing gain was 21.0 dB (range A, ss_cold_rc_low) and 24.5 dB (range B, ss_cold), at crossings between 0.28 and 0.51 MHz, and tone_cm_1mhz was 51.5 mV at its worst (same benches, extracted).
+
+The tone bench was also run once at two crossings outside the five corners, with `--at` (outside CI):
+
+| Crossing | tone_cm (mV) | tone_cm_1mhz (mV) |
+|---|---|---|
+| ss, 1.62 V, 85 °C, res and cap low (`--corner ss_cold_rc_low --at temp=85`) | 20.9 | 18.2 |
+| ff, 1.62 V, 85 °C, res and cap low (`--corner ff_cold --at temp=85 --at vdd=1.62`) | 16.0 | 13.5 |
+
+At both the 1 MHz tone in range A gives 0.90 Vpp against the set 1.0 Vpp, because Rf is 15% low there, and no cycle shows (span equal to amplitude).
 
 ## Means weighed
 

@@ -2,6 +2,8 @@
 
 model/rx_channel.sv is the channel for chip-level simulation in Icarus (`iverilog -g2012`). It is the differential mode of the channel drawn as one inverting transimpedance stage: the element current enters the summing node, on which sit the element (its Butterworth-van Dyke branches as in benches/cmut.spice) and a further shunt capacitance, and the amplifier output is fed back through Rf ∥ Cr. The amplifier is a two-pole gain with one zero, A(s) = A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)) with p1 = 2π·GBP/A0. Its output is split into the two sides, each passed through g(u) = u + k2·u² + k3·u³ and limited to the output range, so k2 shows in the output common mode and k3 in the differential output. Noise is an input voltage en at the amplifier input, a white current in at the summing node (it holds 4kT/Rf), and the thermal noise of both elements' motional resistors, each from a seeded Gaussian generator. A range change moves the feedback network, the shunt capacitance and the amplifier's parameters from one range's values to the other's with the range-change time constant. scripts/model.py writes the parameters as an include file, runs Icarus and reads the record. The model's integration is a fourth-order Runge-Kutta step of 250 ps, whose |Zt| agrees with the frequency-domain expression within 0.001 dB at 3 MHz (tests/test_model.py).
 
+The figures of the present design, with rx_cmhold and the tail cascode in rx_fc, come from the model bench of `signoff run signoff/sahel_echo.toml` of 2026-12-25 and are in the datasheet ("The real-number model"): range A at ss_cold_rc_low misses model_err_a_db by 3.26 dB against 1 dB, and the other corners are within 0.9 dB and 6°. The sections below were measured on the design before the hold and the cascode.
+
 ## Parameters from block simulations
 
 The model bench (`signoff sim signoff/sahel_echo.toml model`, scripts/model_bench.py) runs three decks at each corner through the corner's header and netlist, so rx_fc and rx_out are extracted:

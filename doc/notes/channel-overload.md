@@ -4,7 +4,13 @@ A high input common mode can turn the PMOS input pair off, and the common-mode l
 
 Recovery is counted from the end of the burst until both outputs stay within 10 mV of their final values, which are their means over the last 1 µs. An output still leaving that band in the last 1 µs, or a final common mode more than 50 mV from vcm, counts as not recovered, and the recovery time is then the whole 28 µs after the burst.
 
-## Before the sense bypass
+## With the input common-mode hold
+
+rx_cmhold clamps the summing nodes during the burst, and the record (`signoff sim records/sahel_echo_records.toml overload --corner CORNER`) recovers in 0.11, 0.04 and 0.02 µs at tt, ss_cold and ff_cold, with the input common mode peaking at 0.80, 0.95 and 0.79 V (the design note "Range A distortion"). The sections below describe the design before the tail cascode and the hold.
+
+## History
+
+### Before the sense bypass
 
 Each corner was first run, before the sense bypass was added to rx_cmfb, with `signoff sim records/sahel_echo_records.toml overload --corner CORNER`, with rx_fc and rx_out extracted and the other blocks schematic. ss_hot and ss_cold_rc_low were not run.
 
@@ -22,7 +28,7 @@ The channel recovers at the three corners run, and the common-mode loop does not
 
 Note that the ideal source has no compliance limit, and nothing in the channel or the bench clamps the summing nodes, so they go beyond the supplies during the burst (inp reaches 2.01 V at tt and ranges from −0.25 to 2.41 V at ss_cold).
 
-## With the sense bypass
+### With the sense bypass
 
 The sense bypass in rx_cmfb (the design note "Common-mode loop on the extracted core") conducts on excursions like these, so the run was made again with it, with `signoff sim records/sahel_echo_records.toml overload --corner CORNER`:
 

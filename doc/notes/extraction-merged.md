@@ -62,7 +62,7 @@ The test tests/test_merged_extraction.py holds one nfet_01v8 (l = 0.15 µm, Vgs 
 | w = 4, M = 4 | 16.00% |
 | w = 4, M = 4, mult = 4 (merged) | 7.84% |
 
-The mismatch bench ran once on each form of the present layouts, at ss_cold with its 30 samples and the seed that signoff sets: `signoff sim signoff/sahel_echo.toml mismatch --corner ss_cold` (merged) and the same command on a scratch copy of the configuration without `extracted` (one device per finger, from signoff's own extraction). Each form gives every instance its own draw, so the samples differ one by one and only the spread compares. The two spreads agree within the uncertainty of a standard deviation over 30 samples (about 13%).
+The mismatch bench ran once on each form of the present layouts, before rx_cmhold was added to the channel, at ss_cold with its 30 samples and the seed that signoff sets: `signoff sim signoff/sahel_echo.toml mismatch --corner ss_cold` (merged) and the same command on a scratch copy of the configuration without `extracted` (one device per finger, from signoff's own extraction). Each form gives every instance its own draw, so the samples differ one by one and only the spread compares. The two spreads agree within the uncertainty of a standard deviation over 30 samples (about 13%).
 
 | Figure over 30 samples | One device per finger | Merged |
 |---|---|---|
@@ -72,6 +72,6 @@ The mismatch bench ran once on each form of the present layouts, at ss_cold with
 | vod_mv, σ | 0.50 mV | 0.58 mV |
 | `signoff sim` wall time (3 cores unmerged, 2 merged) | 12.4 min | under 1 min |
 
-`signoff run signoff/rx_fc.toml` with the merged netlist gives SIGNOFF PASS: lvs, drc, pex (7089 fF) and the gm_fc row (worst 5.68 mS at the five corners, limits 4.9 to 9.6), and the planted pair-finger fault is still refused by LVS. Its fault now rebuilds build/merged/rx_fc.spice, so that the copy's benches never simulate a netlist of the unpatched layout. `signoff run signoff/rx_out.toml` gives SIGNOFF PASS: lvs, drc, pex (12889 fF) and the iq_out row (worst 2.19 mA, limits 2.0 to 15.8).
+`signoff run signoff/rx_fc.toml` of 2026-12-25 with the merged netlist gives SIGNOFF PASS: lvs (19 devices, 14 ports), drc, pex (8131 fF) and the gm_fc row (worst 5.29 mS at the five corners, limits 4.9 to 9.6), and the planted pair-finger fault is still refused by LVS. Its fault rebuilds build/merged/rx_fc.spice, so that the copy's benches never simulate a netlist of the unpatched layout. `signoff run signoff/rx_out.toml` gives SIGNOFF PASS: lvs (37 devices, 9 ports), drc, pex (13190 fF) and the iq_out row (2.18 to 4.82 mA, limits 2.0 to 5.3).
 
-The whole CI run (`.ci/run`) was not run with the merged netlists, so its time is not known yet. Every `signoff run` and every fault copy still runs signoff's own Magic extraction of the drawn blocks for the capacitance comparison, about 20 s for rx_fc and 50 s for rx_out on one core, and `make extract` takes about 70 s for both.
+With the merged netlists `signoff run signoff/sahel_echo.toml` took 327 s on 8 cores (spec 164 s, the three faults 161 s). `.ci/run` prints the time of the whole CI run on its last line. Every `signoff run` and every fault copy still runs signoff's own Magic extraction of the drawn blocks for the capacitance comparison, about 20 s for rx_fc and 50 s for rx_out on one core, and `make extract` takes about 70 s for both.

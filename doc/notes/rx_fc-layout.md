@@ -59,15 +59,15 @@ The planted fault tests/faults/rx_fc_pair_finger.patch draws the first drain fin
 
 The gm bench (benches/rx_fc_gm.sp) holds rx_fc alone, biased by the rx_bias schematic from 50 µA. op and on are held at vdd − 0.65 V and the inputs at 0.7 V. A coarse and then a fine DC sweep of cmfb find the value at which the held outputs take no net DC current, as with rx_out's gates. The figure is (i_op − i_on)/(v_inp − v_inn) at 1 MHz, with the port currents taken into rx_fc. The net DC current left in the held outputs is under 2.5 nA at every corner.
 
-| Corner | gm, extracted (mS) | gm, schematic (mS) | rx_fc supply (mA) | cs (V) | cmfb (V) |
-|---|---|---|---|---|---|
-| tt | 6.49 | 6.49 | 1.530 | 1.259 | 0.906 |
-| ss_cold | 6.74 | 6.75 | 1.428 | 1.394 | 0.941 |
-| ss_hot | 5.68 | 5.69 | 1.525 | 1.189 | 0.933 |
-| ff_cold | 6.85 | 6.83 | 1.567 | 1.240 | 0.874 |
-| ss_cold_rc_low | 6.71 | 6.72 | 1.420 | 1.389 | 0.878 |
+| Corner | gm (mS) | rx_fc supply (mA) | cs (V) | cmfb (V) |
+|---|---|---|---|---|
+| tt | 5.86 | 1.468 | 1.202 | 0.889 |
+| ss_cold | 6.29 | 1.406 | 1.332 | 0.933 |
+| ss_hot | 5.29 | 1.488 | 1.121 | 0.921 |
+| ff_cold | 6.08 | 1.476 | 1.195 | 0.854 |
+| ss_cold_rc_low | 6.32 | 1.398 | 1.344 | 0.871 |
 
-The figures come from `signoff sim signoff/rx_fc.toml gm --corner X`, extracted, and the same with `--schematic`. The supply, cs and cmfb columns are the extracted runs.
+The figures come from `signoff run signoff/rx_fc.toml` of 2026-12-25, extracted by the merged extraction, with the tail cascode and the pair's well forward-biased from rx_bias. Before the cascode the same bench gave 6.49 mS at tt and 5.68 mS at ss_hot. The worst, 5.29 mS at ss_hot, is 8% above the row's minimum of 4.9 mS. The rest of this section and the next describe the stage before the cascode.
 
 A textbook weak-inversion pair at 0.5 mA per side, with a slope factor of 1.3 to 1.5, would give 13 to 15 mS. The kit's pfet_01v8 at L = 0.15 µm has a much weaker slope. A DC sweep of one 4800/0.15 µm device at tt, with 0.9 V across it and its well on the source, gives gm/Id of 14 to 15.5 V⁻¹ from 7 µA to 1 mA, while the same sweep at L = 0.5 µm reaches 27 V⁻¹ near 1 µA. The schematic's operating point at tt (device probes of a copy of the bench) gives 0.488 mA per pair side out of a 0.976 mA tail, and 7.30 mS for each pair device. The folding node passes the share (gm + gmbs)/(gm + gmbs + gds) of the signal current to the nfet cascode, which is 7.63/(7.63 + 0.93) = 0.89 at tt because the short pair has 0.93 mS of output conductance. That gives 6.51 mS against the bench's 6.49 mS.
 
@@ -90,4 +90,4 @@ Every figure of the channel in this section comes from `signoff sim signoff/sahe
 - Noise. Nearly all of range B's input noise at 3 MHz is the amplifier's voltage noise acting on the element capacitance, and every source of it is referred to the input through gm. Scaled as 1/gm from 107.5 pA/√Hz at ss_hot, the noise reaches 150 pA/√Hz at 4.1 mS. The Rf and element noise, which does not scale, is left in, so the bound is slightly high.
 - Margin. At ss_cold_rc_low the differential margin (53.9° in range A, 55.3° in range B) falls as gm falls, because the crossover moves down into the phase lag of the feedback factor between the Rf·(Cp + Cr) pole and the Rf·Cr zero. It reaches 50° at 4.9 mS in both ranges. At ss_hot and ss_cold the range A margin falls as gm rises, and it reaches 50° at 9.6 mS (ss_hot).
 
-The row gm_fc is therefore held between 4.9 and 9.6 mS at every corner. The margin sets both ends, the minimum at ss_cold_rc_low and the maximum at ss_hot. The lowest figure, 5.68 mS at ss_hot, is 16% above the minimum, and the highest, 6.85 mS at ff_cold, is 29% below the maximum.
+The row gm_fc is therefore held between 4.9 and 9.6 mS at every corner. The margin sets both ends, the minimum at ss_cold_rc_low and the maximum at ss_hot. These bounds were set before the tail cascode. With it the lowest figure, 5.29 mS at ss_hot, is 8% above the minimum, and the highest, 6.32 mS at ss_cold_rc_low, is 34% below the maximum.
