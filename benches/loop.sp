@@ -85,8 +85,8 @@ foreach scope a b
   wrdata loop_hmi_{$scope}.txt ix iy
   alterparam ihmi=0
 
-  * operating point of the three analyses against the state a transient settles to, and the supply
-  * current there with the common-mode loop closed
+  * operating point of the analyses against the state a transient settles to, and the supply current
+  * there with every loop closed
   op
   let supply_ma = -1000*i(vdd)
   echo "supply_ma_$scope = $&supply_ma"

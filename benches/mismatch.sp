@@ -9,8 +9,9 @@ vrange rsrc 0 {vdd}
 rrange rsrc range 1k
 xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
 
-* common-mode kick: 0.5 mA into each summing node for 200 ns lifts the inputs by about 0.1 V, so a
-* sample whose loops cycle or drift cannot settle into the window from its operating point
+* common-mode kick: 0.5 mA into each summing node for 200 ns (0.1 nC), which the common-mode loops
+* must recover from, so a sample whose loops cycle or drift cannot settle into the window from its
+* operating point
 ikickp 0 inp pulse(0 0.5m 0.3u 10n 10n 200n 10)
 ikickn 0 inn pulse(0 0.5m 0.3u 10n 10n 200n 10)
 

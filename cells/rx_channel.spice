@@ -22,8 +22,6 @@ cwop op vss 50f
 cwon on vss 50f
 cwcmfb cmdrive vss 50f
 cwcs cs vss 50f
-cwpw pw vss 50f
-cwbtc vbtc vss 50f
 .ends rx_channel_open
 
 * loops closed, one supply

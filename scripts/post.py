@@ -69,36 +69,39 @@ def loop(folder):
         figure(f"pm_dm_{scope}_deg", margin)
         figure(f"fc_dm_{scope}_mhz", crossing / 1e6)
 
-        voltage = read_wrdata(os.path.join(folder, f"loop_cmv_{scope}.txt"), ["vx", "vy"])
-        current = read_wrdata(os.path.join(folder, f"loop_cmi_{scope}.txt"), ["ix", "iy"])
-        if not np.array_equal(voltage["frequency"], current["frequency"]):
-            raise MeasureError(f"range {scope}: the two injections have different frequencies")
-        gain = middlebrook(-voltage["vy"] / voltage["vx"], -current["iy"] / current["ix"])
         # the pair's own common-mode path through Rf can make the return ratio negative below 1 MHz
-        crossing, margin = loop_margin(voltage["frequency"], gain, positive_at_low=False)
-        least, crossings = crossing_gains(voltage["frequency"], gain)
+        frequency, gain = injected_loop(folder, "cm", scope)
+        crossing, margin = loop_margin(frequency, gain, positive_at_low=False)
         figure(f"cm_{scope}_low_phase_deg", float(np.angle(gain[0], deg=True)))
         figure(f"pm_cm_{scope}_deg", margin)
         figure(f"fc_cm_{scope}_mhz", crossing / 1e6)
-        for frequency, gain_db in crossings:
-            print(f"cm_{scope}_crossing: {gain_db:.2f} dB at {frequency / 1e6:.4g} MHz")
-        figure(f"cm_gm_{scope}_db", least)
+        figure(f"cm_gm_{scope}_db", crossings(frequency, gain, f"cm_{scope}"))
 
         # the input common-mode hold, read at its sense with the other loops closed
-        voltage = read_wrdata(os.path.join(folder, f"loop_hmv_{scope}.txt"), ["vx", "vy"])
-        current = read_wrdata(os.path.join(folder, f"loop_hmi_{scope}.txt"), ["ix", "iy"])
-        if not np.array_equal(voltage["frequency"], current["frequency"]):
-            raise MeasureError(f"range {scope}: the two hold injections have different frequencies")
-        gain = middlebrook(-voltage["vy"] / voltage["vx"], -current["iy"] / current["ix"])
-        crossing, margin = loop_margin(voltage["frequency"], gain)
-        least, crossings = crossing_gains(voltage["frequency"], gain)
+        frequency, gain = injected_loop(folder, "hm", scope)
+        crossing, margin = loop_margin(frequency, gain)
         figure(f"hold_{scope}_low_db", float(20 * np.log10(np.abs(gain[0]))))
         figure(f"pm_hold_{scope}_deg", margin)
         figure(f"fc_hold_{scope}_mhz", crossing / 1e6)
-        for frequency, gain_db in crossings:
-            print(f"hold_{scope}_crossing: {gain_db:.2f} dB at {frequency / 1e6:.4g} MHz")
-        figure(f"hold_gm_{scope}_db", least)
+        figure(f"hold_gm_{scope}_db", crossings(frequency, gain, f"hold_{scope}"))
     op_settle(folder, "ab")
+
+
+def injected_loop(folder, probe, scope):
+    """Return ratio from the voltage and current injections written as loop_{probe}v and loop_{probe}i."""
+    voltage = read_wrdata(os.path.join(folder, f"loop_{probe}v_{scope}.txt"), ["vx", "vy"])
+    current = read_wrdata(os.path.join(folder, f"loop_{probe}i_{scope}.txt"), ["ix", "iy"])
+    if not np.array_equal(voltage["frequency"], current["frequency"]):
+        raise MeasureError(f"range {scope}: the two {probe} injections have different frequencies")
+    return voltage["frequency"], middlebrook(-voltage["vy"] / voltage["vx"], -current["iy"] / current["ix"])
+
+
+def crossings(frequency, gain, label):
+    """Prints every 180-degree crossing below crossover and returns the least gain there."""
+    least, found = crossing_gains(frequency, gain)
+    for at, gain_db in found:
+        print(f"{label}_crossing: {gain_db:.2f} dB at {at / 1e6:.4g} MHz")
+    return least
 
 
 def thd(folder):
