@@ -269,7 +269,7 @@ schematic, unless another run is named.
        common-mode hold (rx_cmhold) takes the element's common-mode current at the summing nodes, which
        the cascode had pushed through Rf into the output stage (the design notes "Common-mode loop" and
        "Range A distortion").
-     - tone bench at the five corners in CI, rows tone_cm and tone_cm_1mhz: worst 33.0 mV (ss_cold) and
+     - tone bench at the five corners in CI, rows tone_cm and tone_cm_1mhz: worst 32.9 mV (ss_cold) and
        27.6 mV (ss_cold_rc_low) against 100 and 300. At the crossings ss, 1.62 V, 85 C and ff, 1.62 V,
        85 C, both with low passives: 20.9 and 18.2 mV, 16.0 and 13.5 mV (``--at``, outside CI).
    * - 28

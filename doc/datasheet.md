@@ -39,9 +39,9 @@ The table is printed by `python3 scripts/datasheet_rows.py build/signoff/sahel_e
 | noise_b_stretch | ≤ 100 pA/rtHz | 105 pA/rtHz | 119 pA/rtHz (ss_hot) | no (stretch) | extracted | noise |
 | pm_dm_a | ≥ 50 deg | 69.99 deg | 53.67 deg (ss_cold_rc_low) | yes | extracted | loop |
 | pm_dm_b | ≥ 50 deg | 69.45 deg | 55.7 deg (ss_cold_rc_low) | yes | extracted | loop |
-| pm_cm_a | ≥ 50 deg | 72.69 deg | 67.96 deg (ss_cold_rc_low) | yes | extracted | loop |
-| pm_cm_b | ≥ 50 deg | 73.13 deg | 67.52 deg (ss_cold_rc_low) | yes | extracted | loop |
-| tone_cm | ≤ 100 mV | 14.26 mV | 32.95 mV (ss_cold) | yes | extracted | tone |
+| pm_cm_a | ≥ 50 deg | 72.69 deg | 67.98 deg (ss_cold_rc_low) | yes | extracted | loop |
+| pm_cm_b | ≥ 50 deg | 73.13 deg | 67.53 deg (ss_cold_rc_low) | yes | extracted | loop |
+| tone_cm | ≤ 100 mV | 14.25 mV | 32.95 mV (ss_cold) | yes | extracted | tone |
 | tone_cm_1mhz | ≤ 300 mV | 13.41 mV | 27.57 mV (ss_cold_rc_low) | yes | extracted | tone |
 | thd_a | ≤ -45 dBc | -50.92 dBc | -48.8 dBc (ff_cold) | yes | extracted | thd |
 | mc_vocm | -50 to 50 mV |  | -31.75 mV (ss_cold sample 4) | yes | extracted | mismatch |
