@@ -3,8 +3,8 @@ tone: output common mode under full-scale single-ended tones at 1, 2 and 3.5 MHz
 .include $ROOT/benches/fixture.spice
 .include $ROOT/cells/rx_channel.spice
 
-* drive for 1 Vpp differential, set once from the motional branch and the range's ideal Rf || Cr
-.param rng=0 frequency=1meg
+* first drive from the motional branch and the range's ideal Rf || Cr, then scaled by the swing it gave
+.param rng=0 frequency=1meg scale=1
 .param rf={200 + 200*rng} cr={110p - 40p*rng}
 .param omega={6.283185307*frequency}
 .param reactance={omega*28.2u - 1/(omega*73.30p)}
@@ -13,7 +13,7 @@ tone: output common mode under full-scale single-ended tones at 1, 2 and 3.5 MHz
 .param amplitude={0.5*zm/zt}
 vdd vdd 0 {vdd}
 xio vdd 0 ibias vcm inp inn outp outn drive bench_io
-vdrive drive 0 dc 0 sin(0 {amplitude} {frequency})
+vdrive drive 0 dc 0 sin(0 {amplitude*scale} {frequency})
 vrange rsrc 0 {rng*vdd}
 rrange rsrc range 1k
 xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
@@ -32,6 +32,15 @@ foreach scope a b
   end
   foreach tone 1meg 2meg 3.5meg
     alterparam frequency=$tone
+    alterparam scale=1
+    reset
+
+    * two passes, because Rf and Cr move with the corner and the ideal ones give 0.85 to 1.17 Vpp
+    tran 2n 4u 0 2n
+    let vod = v(outp) - v(outn)
+    meas tran swing pp vod from=2u to=4u
+    let gain = 1.0/swing
+    alterparam scale=$&gain
     reset
     tran 2n 10u 0 2n
     wrdata tone_{$scope}_{$tone}.txt outp outn inp inn
