@@ -14,7 +14,8 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/rx_*.py))
 MERGED := $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUTS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test pytest layout extract layout-plots signoff echo model-thd model-noise overload datasheet-plots clean
+.PHONY: test pytest layout extract layout-plots signoff echo model-thd model-noise overload noise-breakdown cosim \
+	datasheet-plots clean
 
 test: pytest layout signoff
 
@@ -50,7 +51,7 @@ layout-plots: $(LAYOUTS)
 	for gds in $(LAYOUTS); do cell=$$(basename $$gds .gds); \
 		$(PYTHON_EXE) scripts/plot_layout.py $$gds $$cell doc/$${cell}_layout.png 800 || exit 1; done
 
-signoff: $(VENV)/ready layout extract
+signoff: $(VENV)/ready layout extract cosim
 	set -e; for config in $(CONFIGS); do $(RUN) signoff run $$config; done
 
 echo: $(VENV)/ready layout extract
@@ -91,6 +92,19 @@ overload: $(VENV)/ready layout extract
 	status=0; for corner in $(OVERLOAD_CORNERS); do \
 		$(RUN) signoff sim records/sahel_echo_records.toml overload --corner $$corner \
 			> build/overload/$$corner.log 2>&1 || status=1; cat build/overload/$$corner.log; done; exit $$status
+
+# range B noise at 3 MHz by device group, on the schematic of every block, which keeps the devices' names
+noise-breakdown: $(VENV)/ready
+	status=0; for corner in tt ss_hot; do \
+		$(RUN) signoff sim records/sahel_echo_records.toml noise_groups --corner $$corner --schematic \
+			|| status=1; done; exit $$status
+
+# the sequencer for ngspice's d_cosim, which runs it in Icarus (simulation="ivlng")
+cosim: build/cosim/tgc_seq
+
+build/cosim/tgc_seq: rtl/tgc_seq.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ $<
 
 clean:
 	rm -rf build

@@ -11,7 +11,10 @@ vim drive foot 0
 bburst foot 0 v = {amplitude}*sin(2*pi*frequency*time)*(time < cycles/frequency ? 0.5*(1 - cos(2*pi*frequency*time/cycles)) : 0)
 vrange rsrc 0 {rng*vdd}
 rrange rsrc range 1k
-xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
+xdut vdd 0 ibias vcm inp inn outp outn range tgc_outp tgc_outn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine0 fine1 fine2 fine3 fine4 fine5 rx_channel
+xtgc 0 tgc_outp tgc_outn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5
++ tgc_io code=17
 
 * a start near the working point, because gmin and source stepping fail on this loop
 .nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.xcore.op)={vdd-0.65} v(xdut.xcore.on)={vdd-0.65}

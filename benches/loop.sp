@@ -10,8 +10,12 @@ rrange rsrc range 1k
 
 * open channel: series probes at the pair gates, where the source is the element and the load a gate
 xio vdd 0 ibias vcm inp inn outp outn 0 bench_io
-xdut 0 ibias vcm inp inn outp outn range gp gn cmdrive cmgate holdmid holdgate vdd vdd vdd vdd vdd vdd
-+ rx_channel_open
+xdut 0 ibias vcm inp inn outp outn range gp gn cmdrive cmgate holdmid holdgate
++ tgc_outp tgc_outn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5
++ sump sumn sump sumn tgc_outp tgc_outn
++ vdd vdd vdd vdd vdd vdd vdd vdd rx_channel_open
+xtgc 0 tgc_outp tgc_outn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5
++ tgc_io code=17
 vpp gp inp dc 0 ac {vdm/2}
 vpn gn inn dc 0 ac {-vdm/2}
 

@@ -13,7 +13,12 @@ rrange rsrc range 1k
 iin 0 inp dc 0 ac 1
 
 * open at the pair gates, closed for dc through vgp and vgn
-xdut 0 ibias vcm inp inn outp outn range gp gn cmfb cmfb hold hold vdd vdd vdd vdd vdd vdd rx_channel_open
+xdut 0 ibias vcm inp inn outp outn range gp gn cmfb cmfb hold hold
++ tgc_outp tgc_outn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5
++ sump sumn sump sumn tgc_outp tgc_outn
++ vdd vdd vdd vdd vdd vdd vdd vdd rx_channel_open
+xtgc 0 tgc_outp tgc_outn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5
++ tgc_io code=17
 vgp gp inp dc 0 ac 0
 vgn gn inn dc 0 ac 0
 

@@ -9,7 +9,10 @@ vdd vdd 0 {vdd}
 xio vdd 0 ibias vcm inp inn outp outn 0 bench_io
 vrange rsrc 0 {vdd}
 rrange rsrc range 1k
-xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
+xdut vdd 0 ibias vcm inp inn outp outn range tgc_outp tgc_outn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine0 fine1 fine2 fine3 fine4 fine5 rx_channel
+xtgc 0 tgc_outp tgc_outn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5
++ tgc_io code=17
 
 * the burst goes straight into inp, because the motional branch is a high impedance at 200 kHz
 * a behavioural source stops the sine after whole cycles, and vin reads back the current

@@ -9,7 +9,10 @@ vsupply vdd 0 pwl(0 {preset*vdd} 2u {vdd})
 xio vdd 0 ibias vcm inp inn outp outn 0 bench_io
 vrange rsrc 0 {vdd}
 rrange rsrc range 1k
-xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
+xdut vdd 0 ibias vcm inp inn outp outn range tgc_outp tgc_outn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine0 fine1 fine2 fine3 fine4 fine5 rx_channel
+xtgc 0 tgc_outp tgc_outn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5
++ tgc_io code=17
 .ic v(outp)={preset*vdd} v(outn)={preset*vdd} v(inp)={preset*vdd} v(inn)={preset*vdd}
 
 .control

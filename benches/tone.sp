@@ -1,4 +1,4 @@
-tone: output common mode under full-scale single-ended tones at 1, 2 and 3.5 MHz in both ranges
+tone: output common mode under full-scale single-ended tones at 1, 2 and 3.5 MHz in both ranges, at the stage and at tgc_out
 .include $ROOT/benches/cmut.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/cells/rx_channel.spice
@@ -16,7 +16,10 @@ xio vdd 0 ibias vcm inp inn outp outn drive bench_io
 vdrive drive 0 dc 0 sin(0 {amplitude*scale} {frequency})
 vrange rsrc 0 {rng*vdd}
 rrange rsrc range 1k
-xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
+xdut vdd 0 ibias vcm inp inn outp outn range tgc_outp tgc_outn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine0 fine1 fine2 fine3 fine4 fine5 rx_channel
+xtgc 0 tgc_outp tgc_outn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5
++ tgc_io code=17
 
 * a start near the working point, because gmin and source stepping fail on this loop
 .nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.xcore.op)={vdd-0.65} v(xdut.xcore.on)={vdd-0.65}
@@ -24,7 +27,7 @@ xdut vdd 0 ibias vcm inp inn outp outn range rx_channel
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn inp inn
+save outp outn inp inn tgc_outp tgc_outn
 foreach scope a b
   strcmp other $scope b
   if $other = 0
@@ -43,7 +46,7 @@ foreach scope a b
     alterparam scale=$&gain
     reset
     tran 2n 10u 0 2n
-    wrdata tone_{$scope}_{$tone}.txt outp outn inp inn
+    wrdata tone_{$scope}_{$tone}.txt outp outn inp inn tgc_outp tgc_outn
   end
 end
 .endc

@@ -131,7 +131,7 @@ def main(argv):
     print(f"in_total_pa = {referred * 1e12:.6g}")
     print(f"out_total_nv = {total * 1e9:.6g}")
     for group, value in sorted(power.items(), key=lambda item: -item[1]):
-        label = group.replace(" ", "_").replace("'", "")
+        label = re.sub(r"[^A-Za-z0-9]+", "_", group)
         print(f"share_{label}_pct = {100 * value / total ** 2:.4g}")
         print(f"in_{label}_pa = {value ** 0.5 * scale * 1e12:.4g}")
     largest = max(power, key=power.get)

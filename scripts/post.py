@@ -148,20 +148,26 @@ def tone(folder):
     departures = {}
     for scope in "ab":
         for label, frequency in TONES.items():
-            data = read_wrdata(os.path.join(folder, f"tone_{scope}_{label}.txt"), ["outp", "outn"])
+            data = read_wrdata(os.path.join(folder, f"tone_{scope}_{label}.txt"),
+                               ["outp", "outn", "tgc_outp", "tgc_outn"])
             time = data["time"]
-            common = 0.5 * (data["outp"] + data["outn"])
-            differential = data["outp"] - data["outn"]
             name = f"{scope}_{label.replace('.', 'p').replace('meg', 'mhz')}"
             periods = round(TONE_WINDOW * frequency)
-            departure = settle_offset(time, [common], [VCM], TONE_WINDOW)
-            figure(f"vpp_{name}_v", peak_to_peak(time, differential, frequency, time[-1] - periods / frequency, periods))
-            figure(f"span_{name}_v", window_span(time, differential, TONE_WINDOW))
-            figure(f"cm_dev_{name}_mv", departure * 1e3)
-            departures[(scope, label)] = departure
+            for stage, (plus, minus) in (("", ("outp", "outn")), ("tgc_", ("tgc_outp", "tgc_outn"))):
+                common = 0.5 * (data[plus] + data[minus])
+                differential = data[plus] - data[minus]
+                departure = settle_offset(time, [common], [VCM], TONE_WINDOW)
+                figure(f"{stage}vpp_{name}_v",
+                       peak_to_peak(time, differential, frequency, time[-1] - periods / frequency, periods))
+                figure(f"{stage}span_{name}_v", window_span(time, differential, TONE_WINDOW))
+                figure(f"{stage}cm_dev_{name}_mv", departure * 1e3)
+                departures[(stage, scope, label)] = departure
     print(f"tone_set_vpp = {TONE_VPP:g}")
-    figure("cm_dev_mv", 1e3 * max(value for (_, label), value in departures.items() if label != "1meg"))
-    figure("cm_dev_1mhz_mv", 1e3 * max(value for (_, label), value in departures.items() if label == "1meg"))
+    for stage in ("", "tgc_"):
+        figure(f"{stage}cm_dev_mv", 1e3 * max(value for (where, _, label), value in departures.items()
+                                               if where == stage and label != "1meg"))
+        figure(f"{stage}cm_dev_1mhz_mv", 1e3 * max(value for (where, _, label), value in departures.items()
+                                                    if where == stage and label == "1meg"))
 
 
 def main(argv):

@@ -105,15 +105,18 @@ def test_window_span_known_answer():
 
 
 def write_tones(folder, cm_peaks, amplitude=0.5, cycle=None):
+    """The chain's output carries a third of the stage's common-mode peak and 0.9 of its swing."""
     time = np.linspace(0, 10e-6, 20001)
     for (scope, label), peak in cm_peaks.items():
         frequency = TONES[label]
         differential = amplitude * np.sin(2 * math.pi * frequency * time)
         common = 0.7 + peak * np.sin(2 * math.pi * frequency * time + 0.3)
+        chain = 0.7 + peak / 3 * np.sin(2 * math.pi * frequency * time + 0.5)
         if cycle == (scope, label):
             common = 0.7 + 0.65 * np.sign(np.sin(2 * math.pi * 0.33e6 * time))
         write_wrdata(os.path.join(folder, f"tone_{scope}_{label}.txt"),
-                     {"time": time, "outp": common + differential / 2, "outn": common - differential / 2})
+                     {"time": time, "outp": common + differential / 2, "outn": common - differential / 2,
+                      "tgc_outp": chain + 0.45 * differential, "tgc_outn": chain - 0.45 * differential})
 
 
 def run_post(folder):
@@ -145,6 +148,9 @@ def test_post_tone_known_answer_and_worst_in_both_orders(tmp_path):
         assert values["cm_dev_1mhz_mv"][0] == pytest.approx(1e3 * max(ones), rel=1e-3)
         assert values["cm_dev_mv"][0] == pytest.approx(1e3 * max(others), rel=1e-3)
         assert values["vpp_a_2mhz_v"][0] == pytest.approx(1.0, rel=1e-3)
+        assert values["tgc_cm_dev_1mhz_mv"][0] == pytest.approx(1e3 * max(ones) / 3, rel=1e-3)
+        assert values["tgc_cm_dev_mv"][0] == pytest.approx(1e3 * max(others) / 3, rel=1e-3)
+        assert values["tgc_vpp_b_1mhz_v"][0] == pytest.approx(0.9, rel=1e-3)
 
 
 def test_post_tone_shows_a_limit_cycle(tmp_path):
