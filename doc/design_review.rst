@@ -369,3 +369,55 @@ Review of the plan for the common-mode and drawing issues
        and the loop and power benches run on rx_channel_open with the drawn blocks extracted and
        estimates elsewhere.
      - none yet; rx_range, rx_cmfb and rx_bias stand in signoff/pending.
+   * - 38
+     - The tone bench set its drive once from the ideal transimpedance, so the tones gave 0.85 Vpp (res
+       low) to 1.17 Vpp (ss_hot) and the tone rows tested less than full scale where Rf is low.
+     - moderate
+     - The drive is set in two passes, as in the THD bench: a 4 us run measures the swing and the 10 us
+       run takes the drive scaled by it.
+     - tone bench, five corners: every tone 1.00 Vpp within 0.2% at tt (vpp_* figures).
+   * - 39
+     - Range B noise rose from 91 to 105 pA/rtHz at tt after the common-mode repair, for a cause not
+       found.
+     - moderate
+     - The cause is found: the pair's gm fell by 11% at tt, because the tail cascode leaves the tail 0.18 V
+       and 6% less current, and the forward-biased well lowers gm/Id by 4%. Every current source referred
+       to the input rose with it. The least noisy design that keeps every locked row is not built yet.
+     - noise_groups bench of records/sahel_echo_records.toml (``make noise-breakdown``), tt and ss_hot on
+       the schematic, and the same bench on the design before the repair (the design note "Range B input
+       noise").
+   * - 40
+     - A difference amplifier's pairs would see the whole input and leave HD3 near -30 dBc at 3 MHz.
+     - serious
+     - rx_pga is an inverting fully differential amplifier fed as a current by the R-2R ladder, so its
+       pairs see only the loop's error.
+     - tgc_thd at codes 17, 30 and 35, five corners (row tgc_thd).
+   * - 41
+     - The PGA's common mode reaches its pair through the strings, the same positive path that gave the
+       transimpedance stage its limit cycle.
+     - serious
+     - The pair's common-mode path is cut at its loads, which are diodes for the common mode, and the
+       common-mode loop is read where all its paths start, between the output drains and tgc_out.
+     - tgc_loop (rows pga_pm_cm and pga_cm_gain_margin), five corners; tone bench at code 17 (rows
+       tgc_tone_cm and tgc_tone_cm_1mhz).
+   * - 42
+     - A coarse step changes the PGA's noise gain, so its own offset moves the output DC, and a glitch row
+       on nominal devices reads near zero for any design.
+     - serious
+     - The PGA input offset is held to 3 mV over 30 samples at ss_cold, and the pedestal is read on 10
+       samples.
+     - mismatch bench, PGA offset at codes 29 and 30, 30 samples at ss_cold (row mc_pga_offset);
+       tgc_glitch, codes 28 to 31, 10 samples at ss_cold (row tgc_glitch).
+   * - 43
+     - Make before break on a trigger jump would join distant taps and put the gain near +14 dB for 50 ns
+       at the transmit, and a code_start above 35 left the PGA with no input.
+     - serious
+     - The overlap is kept for single steps only, a trigger or reset changes the enables on one edge, and
+       code_start and code_stop above 35 act as 35.
+     - tgc_seq bench in Icarus (rows tgc_seq_failures and tgc_seq_reset) with the planted fault
+       seq_no_overlap; tgc_ramp starts with a trigger jump from code 35 to 0 (row tgc_jump).
+   * - 44
+     - A ladder unit of 4 kohm would miss the noise budget and put a tap pole near 70 MHz.
+     - minor
+     - Unit R of 1.2 kohm, the leg's noise then 6.3 nV/rtHz per side.
+     - tgc_noise at code 35, both ranges, five corners (rows tgc_noise_a and tgc_noise_b).

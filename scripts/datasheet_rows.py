@@ -11,7 +11,8 @@ import csv
 import sys
 import tomllib
 
-SOURCES = {"model": "model against extracted", "range_ron": "schematic, switch alone"}
+SOURCES = {"model": "model against extracted", "range_ron": "schematic, switch alone", "tgc_seq": "logic in Icarus",
+           "tgc_ramp": "extracted, sequencer in Icarus", "tgc_glitch": "extracted, sequencer in Icarus"}
 
 
 class RowsError(Exception):

@@ -1,8 +1,8 @@
 # sahel-echo datasheet
 
-sahel-echo is a fully differential transimpedance receiver for one element of a capacitive micromachined ultrasonic transducer (CMUT) array in SKY130. It takes the element current on inp, with an identical dummy element on inn, and gives a differential voltage of 200 Ω (range A) or 400 Ω (range B) times that current, at least 5 MHz wide with the element's full 915 pF on the summing node. The amplifier is a PMOS-input folded cascode (rx_fc) driving a class-AB output stage with floating-transistor quiescent control and Miller compensation with nulling resistors (rx_out). A continuous-time common-mode loop (rx_cmfb) holds both outputs at vcm, an input common-mode hold (rx_cmhold) takes the common-mode half of the element current at the summing nodes, the range network (rx_range) holds Rf ∥ Cr for each range and the range A switches, and rx_bias makes the cascode bias from one bench current.
+sahel-echo is a fully differential transimpedance receiver for one element of a capacitive micromachined ultrasonic transducer (CMUT) array in SKY130. It takes the element current on inp, with an identical dummy element on inn, and gives a differential voltage of 200 Ω (range A) or 400 Ω (range B) times that current, at least 5 MHz wide with the element's full 915 pF on the summing node. The amplifier is a PMOS-input folded cascode (rx_fc) driving a class-AB output stage with floating-transistor quiescent control and Miller compensation with nulling resistors (rx_out). A continuous-time common-mode loop (rx_cmfb) holds both outputs at vcm, an input common-mode hold (rx_cmhold) takes the common-mode half of the element current at the summing nodes, the range network (rx_range) holds Rf ∥ Cr for each range and the range A switches, and rx_bias makes the cascode bias from one bench current. Time-gain compensation follows: an R-2R ladder in current mode (rx_atten) feeds an inverting fully differential amplifier with tapped feedback strings (rx_pga), whose gain after the stage runs from −17.1 dB at code 0 to +18.0 dB at code 35, and the sequencer tgc_seq (SystemVerilog) steps the code from the transmit trigger.
 
-Every transistor figure here comes from ngspice with rx_fc and rx_out extracted from their layouts by Magic (capacitance only) and rx_bias, rx_cmfb, rx_range and rx_cmhold as schematics with their junction areas, estimated wire loads and MIM bottom plates. The run is named beside each figure.
+Every transistor figure here comes from ngspice with rx_fc and rx_out extracted from their layouts by Magic (capacitance only) and rx_bias, rx_cmfb, rx_range, rx_cmhold, rx_atten and rx_pga as schematics with their junction areas, estimated wire loads and MIM bottom plates, and with the sequencer running in Icarus through d_cosim in the ramp and glitch benches. The run is named beside each figure.
 
 ## Conditions and ports
 
@@ -13,7 +13,8 @@ Every transistor figure here comes from ngspice with rx_fc and rx_out extracted 
 | Bias current into ibias | 50 µA |
 | vcm | 0.7 V, gate load only |
 | Element | C0 831.88 pF, R0 207 Ω, L0 28.2 µH, C1 73.30 pF, 10 pF of wiring (series resonance 3.50 MHz) |
-| Output load | 5 pF per side |
+| Output load | 5 pF per side at outp and outn, 2 pF per side at tgc_outp and tgc_outn |
+| Sequencer clock | 20 MHz |
 
 | Port | Direction | Description |
 |---|---|---|
@@ -23,6 +24,9 @@ Every transistor figure here comes from ngspice with rx_fc and rx_out extracted 
 | inp, inn | analog | summing nodes, element on inp, dummy element on inn |
 | outp, outn | analog | differential output, common mode at vcm |
 | range | digital, static | low selects range A (200 Ω), high selects range B (400 Ω) |
+| tgc_outp, tgc_outn | analog | time-gain output, common mode at vcm |
+| coarse0 to coarse5, fine0 to fine5 | digital | leg and tap enables from the sequencer; code c selects leg 5 − ⌊c/6⌋ and tap c mod 6 |
+| clk, rst_n, trigger, hold, code_start, code_stop, step_cycles, delay_cycles | digital | the sequencer's inputs (the design note "Gain sequencer") |
 
 The five corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, res and cap high), ss_hot (1.62 V, 85 °C, high), ff_cold (1.98 V, 0 °C, low) and ss_cold_rc_low (1.62 V, 0 °C, low).
 
@@ -32,40 +36,80 @@ The table is printed by `python3 scripts/datasheet_rows.py build/signoff/sahel_e
 
 | Row | Limit | tt | Worst (where) | Met | Source | Bench |
 |---|---|---|---|---|---|---|
-| bw_a | ≥ 5 MHz | 8.426 MHz | 6.572 MHz (ss_hot) | yes | extracted | ac |
-| bw_b | ≥ 4 MHz | 6.348 MHz | 4.947 MHz (ss_hot) | yes | extracted | ac |
-| bw_b_stretch | ≥ 5 MHz | 6.348 MHz | 4.947 MHz (ss_hot) | no (stretch) | extracted | ac |
+| bw_a | ≥ 5 MHz | 8.39 MHz | 6.553 MHz (ss_hot) | yes | extracted | ac |
+| bw_b | ≥ 4 MHz | 6.32 MHz | 4.93 MHz (ss_hot) | yes | extracted | ac |
+| bw_b_stretch | ≥ 5 MHz | 6.32 MHz | 4.93 MHz (ss_hot) | no (stretch) | extracted | ac |
 | noise_b | ≤ 150 pA/rtHz | 105 pA/rtHz | 119 pA/rtHz (ss_hot) | yes | extracted | noise |
 | noise_b_stretch | ≤ 100 pA/rtHz | 105 pA/rtHz | 119 pA/rtHz (ss_hot) | no (stretch) | extracted | noise |
-| pm_dm_a | ≥ 50 deg | 69.99 deg | 53.67 deg (ss_cold_rc_low) | yes | extracted | loop |
-| pm_dm_b | ≥ 50 deg | 69.45 deg | 55.7 deg (ss_cold_rc_low) | yes | extracted | loop |
-| pm_cm_a | ≥ 50 deg | 72.69 deg | 67.98 deg (ss_cold_rc_low) | yes | extracted | loop |
-| pm_cm_b | ≥ 50 deg | 73.13 deg | 67.53 deg (ss_cold_rc_low) | yes | extracted | loop |
-| tone_cm | ≤ 100 mV | 14.25 mV | 32.95 mV (ss_cold) | yes | extracted | tone |
-| tone_cm_1mhz | ≤ 300 mV | 13.41 mV | 27.57 mV (ss_cold_rc_low) | yes | extracted | tone |
-| thd_a | ≤ -45 dBc | -50.92 dBc | -48.8 dBc (ff_cold) | yes | extracted | thd |
+| pm_dm_a | ≥ 50 deg | 69.71 deg | 53.59 deg (ss_cold_rc_low) | yes | extracted | loop |
+| pm_dm_b | ≥ 50 deg | 68.92 deg | 55.23 deg (ss_cold_rc_low) | yes | extracted | loop |
+| pm_cm_a | ≥ 50 deg | 72.51 deg | 67.66 deg (ss_cold_rc_low) | yes | extracted | loop |
+| pm_cm_b | ≥ 50 deg | 72.92 deg | 67.18 deg (ss_cold_rc_low) | yes | extracted | loop |
+| tone_cm | ≤ 100 mV | 13.44 mV | 32.71 mV (ss_cold_rc_low) | yes | extracted | tone |
+| tone_cm_1mhz | ≤ 300 mV | 13.26 mV | 32.08 mV (ss_cold_rc_low) | yes | extracted | tone |
+| thd_a | ≤ -45 dBc | -49.33 dBc | -47.19 dBc (ff_cold) | yes | extracted | thd |
 | mc_vocm | -50 to 50 mV |  | -31.75 mV (ss_cold sample 4) | yes | extracted | mismatch |
 | mc_vod | -10 to 10 mV |  | -4.524 mV (ss_cold sample 30) | yes | extracted | mismatch |
-| power | ≤ 28 mW | 18.17 mW | 18.17 mW (tt) | yes | extracted | power |
-| echo_tt | -1.5 to 1.5 dB | 0.6668 dB | 0.6668 dB (tt) | yes | extracted | echo |
-| echo | -3 to 3 dB | 0.6668 dB | 1.531 dB (ss_hot) | yes | extracted | echo |
-| startup | ≤ 10 us | 3.149 us | 6.228 us (ss_hot) | yes | extracted | startup |
-| model_zt_b | -1 to 1 dB | -0.05351 dB | -0.1534 dB (ss_hot) | yes | model against extracted | model |
-| op_settle_ac | ≤ 1 mV | 3.91e-05 mV | 0.006968 mV (ff_cold) | yes | extracted | ac |
-| op_settle_noise | ≤ 1 mV | 4e-05 mV | 0.006968 mV (ff_cold) | yes | extracted | noise |
-| op_settle_loop | ≤ 1 mV | 3.9e-05 mV | 0.006968 mV (ff_cold) | yes | extracted | loop |
-| cm_gain_margin_a | ≥ 20 dB | 46.96 dB | 43.7 dB (ss_cold_rc_low) | yes | extracted | loop |
-| cm_gain_margin_b | ≥ 20 dB | 46.97 dB | 43.69 dB (ss_cold_rc_low) | yes | extracted | loop |
-| pm_hold_a | ≥ 50 deg | 99.71 deg | 95.76 deg (ss_hot) | yes | extracted | loop |
-| pm_hold_b | ≥ 50 deg | 90.27 deg | 85.27 deg (ss_cold) | yes | extracted | loop |
+| power | ≤ 28 mW | 20.25 mW | 20.25 mW (tt) | yes | extracted | power |
+| echo_tt | -1.5 to 1.5 dB | 0.6832 dB | 0.6832 dB (tt) | yes | extracted | echo |
+| echo | -3 to 3 dB | 0.6832 dB | 1.547 dB (ss_hot) | yes | extracted | echo |
+| startup | ≤ 10 us | 3.173 us | 6.253 us (ss_hot) | yes | extracted | startup |
+| model_zt_b | -1 to 1 dB | -0.04986 dB | -0.1489 dB (ss_hot) | yes | model against extracted | model |
+| tgc_ramp_tt | ≤ 0.3 dB | 0.1978 dB | 0.1978 dB (tt) | yes | extracted, sequencer in Icarus | tgc_ramp |
+| tgc_ramp | ≤ 0.5 dB | 0.1978 dB | 0.1998 dB (ff_cold) | yes | extracted, sequencer in Icarus | tgc_ramp |
+| pga_pm_dm | ≥ 50 deg | 69.51 deg | 58.56 deg (ss_cold_rc_low) | yes | extracted | tgc_loop |
+| pga_pm_cm | ≥ 50 deg | 78.89 deg | 71.68 deg (ss_cold_rc_low) | yes | extracted | tgc_loop |
+| tgc_seq_failures | ≤ 0  | 0  | 0  (tt) | yes | logic in Icarus | tgc_seq |
+| tgc_seq_reset | ≤ 0  | 0  | 0  (tt) | yes | logic in Icarus | tgc_seq |
+| op_settle_ac | ≤ 1 mV | 1e-07 mV | 0.0176 mV (ff_cold) | yes | extracted | ac |
+| op_settle_noise | ≤ 1 mV | 4e-08 mV | 0.009494 mV (ff_cold) | yes | extracted | noise |
+| op_settle_loop | ≤ 1 mV | 6e-08 mV | 0.01526 mV (ff_cold) | yes | extracted | loop |
+| cm_gain_margin_a | ≥ 20 dB | 46.97 dB | 43.7 dB (ss_cold_rc_low) | yes | extracted | loop |
+| cm_gain_margin_b | ≥ 20 dB | 46.97 dB | 43.7 dB (ss_cold_rc_low) | yes | extracted | loop |
+| pm_hold_a | ≥ 50 deg | 99.73 deg | 95.78 deg (ss_hot) | yes | extracted | loop |
+| pm_hold_b | ≥ 50 deg | 90.27 deg | 85.28 deg (ss_cold) | yes | extracted | loop |
 | range_ron | ≤ 10 ohm |  | 1.321 ohm (ss_cold) | yes | schematic, switch alone | range_ron |
 | model_range_ratio | 5.72 to 6.32 dB | 6.027 dB | 6.027 dB (ff_cold) | yes | model against extracted | model |
-| model_err_a_db | ≤ 1 dB | 0.6065 dB | 3.263 dB (ss_cold_rc_low) | no | model against extracted | model |
-| model_err_b_db | ≤ 1 dB | 0.1964 dB | 0.8097 dB (ss_cold_rc_low) | yes | model against extracted | model |
-| model_err_a_deg | ≤ 10 deg | 2.481 deg | 5.733 deg (ss_cold_rc_low) | yes | model against extracted | model |
-| model_err_b_deg | ≤ 10 deg | 3.278 deg | 3.983 deg (ss_hot) | yes | model against extracted | model |
+| model_err_a_db | ≤ 1 dB | 0.5912 dB | 3.066 dB (ss_cold_rc_low) | no | model against extracted | model |
+| model_err_b_db | ≤ 1 dB | 0.2011 dB | 0.7356 dB (ss_cold_rc_low) | yes | model against extracted | model |
+| model_err_a_deg | ≤ 10 deg | 2.498 deg | 5.338 deg (ss_cold_rc_low) | yes | model against extracted | model |
+| model_err_b_deg | ≤ 10 deg | 3.246 deg | 3.97 deg (ss_hot) | yes | model against extracted | model |
+| tgc_step_tt | ≤ 0.25 dB | 0.1969 dB | 0.1969 dB (tt) | yes | extracted | tgc_gain |
+| tgc_step | ≤ 0.4 dB | 0.1969 dB | 0.1994 dB (ff_cold) | yes | extracted | tgc_gain |
+| tgc_monotonic | ≥ 0.5 dB | 0.8237 dB | 0.8212 dB (ff_cold) | yes | extracted | tgc_gain |
+| tgc_range_tt | ≥ 35 dB | 35.05 dB | 35.05 dB (tt) | yes | extracted | tgc_gain |
+| tgc_range | ≥ 35 dB | 35.05 dB | 34.9 dB (ss_hot) | no | extracted | tgc_gain |
+| tgc_bw_a | ≥ 5 MHz | 7.925 MHz | 6.042 MHz (ss_hot) | yes | extracted | tgc_gain |
+| tgc_bw_b | ≥ 4 MHz | 6.138 MHz | 4.688 MHz (ss_hot) | yes | extracted | tgc_gain |
+| pga_cm_gain_margin | ≥ 20 dB | 100 dB | 100 dB (tt) | yes | extracted | tgc_loop |
+| tgc_noise_a | ≤ 1.2 dB | 0.9024 dB | 1.109 dB (ss_cold_rc_low) | yes | extracted | tgc_noise |
+| tgc_noise_b | ≤ 0.5 dB | 0.2839 dB | 0.3416 dB (ss_cold_rc_low) | yes | extracted | tgc_noise |
+| tgc_thd | ≤ -45 dBc | -49.57 dBc | -45.68 dBc (ss_cold_rc_low) | yes | extracted | tgc_thd |
+| tgc_tone_cm | ≤ 100 mV | 2.383 mV | 11.76 mV (ss_cold_rc_low) | yes | extracted | tone |
+| tgc_tone_cm_1mhz | ≤ 300 mV | 2.058 mV | 8.275 mV (ss_cold) | yes | extracted | tone |
+| mc_pga_offset | -3 to 3 mV |  | -2.485 mV (ss_cold sample 7) | yes | extracted | mismatch |
+| tgc_jump | ≤ 50 mV | 9.582 mV | 10.46 mV (ss_hot) | yes | extracted, sequencer in Icarus | tgc_ramp |
+| tgc_settle | ≤ 0.3 us | 0.06036 us | 0.06934 us (ss_hot) | yes | extracted, sequencer in Icarus | tgc_ramp |
+| tgc_glitch | ≤ 10 mV |  | 3.757 mV (ss_cold sample 6) | yes | extracted, sequencer in Icarus | tgc_glitch |
+| tgc_power | ≤ 2.5 mW | 2.075 mW | 2.075 mW (tt) | yes | extracted | power |
 
-The startup bench's ramp and preset cases settle in 3.15 and 5.27 µs at tt, 3.64 and 6.22 µs at ss_cold, 3.94 and 6.23 µs at ss_hot, 2.07 and 4.40 µs at ff_cold, and 2.05 and 4.35 µs at ss_cold_rc_low, with no sense bypass. The tone bench's 1 MHz tone in range A at ss_cold, which drove the first design into a rail-to-rail common-mode limit cycle, now moves the output common mode by 26.6 mV, with 1.14 Vpp differential against the set 1.0 Vpp because Rf is 12% high at this corner (the design note "Common-mode loop"). The other figures of the same run at tt are a low-frequency transimpedance of 199.6 Ω and 399.4 Ω, an amplifier GBP of 67.3 and 71.7 MHz at 1 MHz (ac) in ranges A and B, differential loop crossovers of 11.9 and 7.9 MHz, common-mode crossovers of 5.9 and 6.3 MHz, and input common-mode hold crossovers of 3.0 and 4.1 MHz (loop).
+The startup bench's ramp and preset cases settle in 3.17 and 5.30 µs at tt, 3.73 and 6.24 µs at ss_cold, 3.97 and 6.25 µs at ss_hot, 2.12 and 4.42 µs at ff_cold, and 2.08 and 4.38 µs at ss_cold_rc_low, with no sense bypass. The tone bench sets each drive in two passes, so every tone gives 1.00 Vpp within 0.4% at every corner. The 1 MHz tone in range A at ss_cold, which drove the first design into a rail-to-rail common-mode limit cycle, now moves the output common mode by 23.9 mV (the design note "Common-mode loop"). The other figures of the same run at tt are a low-frequency transimpedance of 199.6 Ω and 399.3 Ω, an amplifier GBP of 66.0 and 70.2 MHz at 1 MHz (ac) in ranges A and B, differential loop crossovers of 11.6 and 7.8 MHz, common-mode crossovers of 5.9 and 6.3 MHz, and input common-mode hold crossovers of 3.0 and 4.1 MHz (loop).
+
+## Time-gain compensation
+
+The gain after the stage is set by a 6-bit code from 0 to 35: leg 5 − ⌊c/6⌋ of the ladder, 6.02 dB apart, and tap c mod 6 of the PGA's strings, 1.042 dB apart at dc, so that the steps at 3 MHz come to 1 dB after the loop's finite gain. Code 17 passes the stage's full scale as 1.0 Vpp at tgc_out. The sequencer loads code_start at a trigger, waits delay_cycles and steps once every step_cycles clocks of 20 MHz up to code_stop. At each single step the new leg or tap comes on one clock before the old one goes off, and a trigger or reset switches on one edge.
+
+| Figure (bench) | tt | ss_cold | ss_hot | ff_cold | ss_cold_rc_low |
+|---|---|---|---|---|---|
+| Gain at code 0 / 17 / 35 after the stage, range A, 3 MHz (tgc_gain) | −17.15 / +0.02 / +17.90 dB | −17.00 / +0.09 / +17.92 dB | −17.05 / +0.05 / +17.85 dB | −17.24 / −0.07 / +17.83 dB | −16.99 / +0.08 / +17.92 dB |
+| Worst step against its design step, 3 MHz (tgc_gain) | 0.197 dB | 0.166 dB | 0.177 dB | 0.199 dB | 0.181 dB |
+| Chain bandwidth, range A / B (tgc_gain) | 7.93 / 6.14 MHz | 6.46 / 5.04 MHz | 6.04 / 4.69 MHz | 9.95 / 7.65 MHz | 11.37 / 8.37 MHz |
+| PGA differential / common-mode margin (tgc_loop) | 69.5° / 78.9° | 76.4° / 79.9° | 73.4° / 82.4° | 65.3° / 75.9° | 58.6° / 71.7° |
+| Chain noise at code 35 over the stage's, range A / B (tgc_noise) | 0.90 / 0.28 dB | 0.91 / 0.31 dB | 0.78 / 0.26 dB | 1.06 / 0.32 dB | 1.11 / 0.34 dB |
+| THD at code 17 / 30 / 35, 1.0 Vpp at tgc_out (tgc_thd) | −49.6 / −66.9 / −71.0 dBc | −48.4 / −61.6 / −67.8 dBc | −51.9 / −63.7 / −67.2 dBc | −47.1 / −69.6 / −74.3 dBc | −45.7 / −57.6 / −63.2 dBc |
+| Ramp step error / settling / jump excursion (tgc_ramp) | 0.198 dB / 60 ns / 9.6 mV | 0.168 dB / 65 ns / 10.1 mV | 0.179 dB / 69 ns / 10.5 mV | 0.200 dB / 50 ns / 7.6 mV | 0.182 dB / 64 ns / 8.4 mV |
+
+These come from the run named above, with the sequencer in Icarus through d_cosim in tgc_ramp. The ramp's silent pass moves tgc_out by under 0.02 mV at a step on nominal devices, and the 10 samples of tgc_glitch at ss_cold give pedestals up to 3.76 mV. The PGA's input offset at codes 29 and 30 lies between −2.49 and +2.25 mV over the 30 samples at ss_cold. THD at code 17 is the stage's own range A distortion, which the chain passes at unity gain.
 
 ## Idle power
 
@@ -73,10 +117,10 @@ From the startup bench of the same run: the supply current after the preset star
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ss_cold_rc_low |
 |---|---|---|---|---|---|
-| Idle current | 10.10 mA | 7.65 mA | 9.33 mA | 13.65 mA | 7.73 mA |
-| Idle power | 18.2 mW | 12.4 mW | 15.1 mW | 27.0 mW | 12.5 mW |
+| Idle current | 11.25 mA | 8.69 mA | 10.47 mA | 14.84 mA | 8.75 mA |
+| Idle power | 20.3 mW | 14.1 mW | 17.0 mW | 29.4 mW | 14.2 mW |
 
-The specification sets power at typical only. rx_out's quiescent current now spreads from 2.2 to 4.8 mA per side over the corners (iq bench of `signoff run signoff/rx_out.toml`), and rx_cmhold draws 1.8 mA at tt and 2.1 mA at ff_cold. ff_cold is 2.0 mW above the 25 mW goal set for the rx_out repair, which signoff/pending lists.
+The specification sets power at typical only. The power bench at tt gives 20.25 mW, of which rx_out takes 6.37 mA, rx_cmhold 1.83 mA, rx_fc 1.47 mA and rx_pga 1.15 mA, and rx_atten only its drivers' leakage. rx_out's quiescent current spreads from 2.2 to 4.8 mA per side over the corners (iq bench of `signoff run signoff/rx_out.toml`). ff_cold is 4.4 mW above the 25 mW goal set for the rx_out repair, which signoff/pending lists.
 
 ## Area
 
@@ -88,9 +132,11 @@ The specification sets power at typical only. rx_out's quiescent current now spr
 | rx_cmfb | 38294 µm², estimate | schematic | 34969 µm² |
 | rx_bias | 5218 µm², estimate | schematic | 3500 µm² |
 | rx_cmhold | 23732 µm², estimate | schematic | 10404 µm² |
-| Channel | 287714 µm² (0.288 mm²), 207793 µm² of it estimated | | 171765 µm² |
+| rx_atten | 9265 µm², estimate | schematic | none |
+| rx_pga | 15494 µm², estimate | schematic | 6774 µm² |
+| Channel | 312473 µm² (0.312 mm²), 232552 µm² of it estimated | | 178539 µm² |
 
-The drawn areas are from `signoff run signoff/rx_fc.toml` and `signoff run signoff/rx_out.toml`. The estimates and the MIM plates are printed by `python3 scripts/area_estimate.py rx_bias rx_cmfb rx_range rx_cmhold` (and rx_fc rx_out for the drawn blocks' plates). Each MIM plate takes 1 µm of margin on every side, each resistor 2.5 µm at each end and 0.5 µm at each side, and each transistor finger its width plus 0.6 µm by its length plus 0.35 µm, and the resistors and transistors then take a routing factor of 1.57. That factor met the lvs areas of the first drawn rx_fc and rx_out (1.55 and 1.58). The present layouts need 1.61 (rx_fc, with its tail cascode row) and 1.79 (rx_out, with its cascode replicas), so the estimates of the blocks not drawn may be low by up to 14%. The MIM plates are 0.172 mm², and 0.161 mm² of them lie in the four blocks that are not drawn, so the drawn area covers less than a third of the channel.
+The drawn areas are from `signoff run signoff/rx_fc.toml` and `signoff run signoff/rx_out.toml`. The estimates and the MIM plates are printed by `python3 scripts/area_estimate.py rx_bias rx_cmfb rx_range rx_cmhold rx_atten rx_pga` (and rx_fc rx_out for the drawn blocks' plates). Each MIM plate takes 1 µm of margin on every side, each resistor 2.5 µm at each end and 0.5 µm at each side, and each transistor finger its width plus 0.6 µm by its length plus 0.35 µm, and the resistors and transistors then take a routing factor of 1.57. That factor met the lvs areas of the first drawn rx_fc and rx_out (1.55 and 1.58). The present layouts need 1.61 (rx_fc, with its tail cascode row) and 1.79 (rx_out, with its cascode replicas), so the estimates of the blocks not drawn may be low by up to 14%. The MIM plates are 0.179 mm², and 0.168 mm² of them lie in the six blocks that are not drawn, so the drawn area covers about a quarter of the channel. The sequencer is not through the OpenROAD flow yet, so its area is not known.
 
 ## The real-number model
 
@@ -160,7 +206,9 @@ The plots are made from the runs at tt of the run above by `make datasheet-plots
 - The kit's MIM model has no bottom plate. Its substrate capacitance is estimated at 12.4 aF/µm² and 41 aF/µm of perimeter and added to the schematic blocks. The drawn blocks have it from extraction.
 - The kit's res_high_po model has its voltage coefficients commented out, so the THD figures treat Rf as linear.
 - ngspice devices are silent in a transient, so every noise figure comes from .noise at the operating point. The model's noise is fitted to it.
-- rx_bias, rx_cmfb, rx_range and rx_cmhold are not drawn. Their figures use the schematic with estimated wire loads, and their area is an estimate.
+- rx_bias, rx_cmfb, rx_range, rx_cmhold, rx_atten and rx_pga are not drawn. Their figures use the schematic with estimated wire loads, and their area is an estimate.
+- The sequencer runs as its SystemVerilog source in Icarus, not as gates, and its enables reach the drivers through ideal bridges with 0.3 ns edges. No timing of a synthesised sequencer was checked.
+- The time-gain chain was not run at the crossings outside the five corners, nor from a supply ramp on its own, and the real-number model does not hold it.
 - Extraction is of capacitance only, with no resistance and no inductance.
 - Crossings of supply, temperature and passives outside the five corners were run once outside CI (the design note "Crossings of process, supply, temperature and passives"), on the design before the tail cascode. With the present design only the tone bench was run at ss, 1.62 V, 85 °C and ff, 1.62 V, 85 °C, both with low passives (tone_cm 20.9 and 16.0 mV, tone_cm_1mhz 18.2 and 13.5 mV), and the thd bench at the first of them (thd_a −48.3 dBc), with `--at`.
 - The overload run was made at tt, ss_cold and ff_cold only (the design note "Overload recovery in range B"). With the input common-mode hold it recovers to 10 mV in 0.11, 0.04 and 0.02 µs after the burst, against 1.66, 2.09 and 0.56 µs before (the design note "Range A distortion").
@@ -169,9 +217,11 @@ The plots are made from the runs at tt of the run above by `make datasheet-plots
 
 These stand in signoff/pending with their figures:
 
-- model_err_a_db: 3.26 dB at ss_cold_rc_low, at the top of range A's band, against 1 dB.
+- model_err_a_db: 3.07 dB at ss_cold_rc_low, at the top of range A's band, against 1 dB.
+- tgc_range: 34.90 to 34.92 dB at ss_hot, ss_cold and ss_cold_rc_low against 35 dB (35.05 dB at tt, row tgc_range_tt met).
 - noise_b_stretch: 119.0 pA/√Hz at ss_hot against the stretch limit of 100.
 - bw_b_stretch: 4.95 MHz at ss_hot against the stretch limit of 5.
-- Idle power at ff_cold: 27.0 mW against the 25 mW goal.
+- Idle power at ff_cold: 29.4 mW against the 25 mW goal.
 - The res_high_po voltage coefficient, which the kit leaves out.
-- rx_range, rx_cmfb, rx_bias and rx_cmhold, which are not drawn yet.
+- rx_range, rx_cmfb, rx_bias, rx_cmhold, rx_atten and rx_pga, which are not drawn yet.
+- The sequencer's OpenROAD flow with its slack at the slow and fast corners.

@@ -2,7 +2,7 @@
 
 Range B noise at 3 MHz is set by the current sources around the folding nodes, not by the input pair. A current injected at op or on reaches the output about 3.6 times as strongly as the element's current, because the summing node's admittance at 3 MHz (about 20 mS) is that much larger than the pair's gm, so every source whose gm/Id is close to the pair's is nearly as noisy as the pair.
 
-The breakdown below comes from `make noise-breakdown`, which runs the bench noise_groups of records/sahel_echo_records.toml (a .noise point at 3 MHz with ngspice's per-device summary) at tt and ss_hot on the schematic of every block, because the merged extraction renumbers its devices. scripts/noise_groups.py sums each device's own output noise power into its group and refers it to the input through the total transimpedance. The tail and its cascode, the bias lines and rx_cmfb appear only in common mode and cancel at the differential output.
+The breakdown below comes from `make noise-breakdown`, which runs the bench noise_groups of records/sahel_echo_records.toml (a .noise point at 3 MHz with ngspice's per-device summary) at tt and ss_hot on the schematic of every block, because the merged extraction renumbers its devices. scripts/noise_groups.py sums each device's own output noise power into its group and refers it to the input through the total transimpedance. The tail and its cascode, the bias lines and rx_cmfb appear only in common mode and cancel at the differential output. The run includes rx_atten and rx_pga at code 17 on the outputs, which add 0.16 pA/√Hz at ss_hot and change no other figure of the table.
 
 | Group | Share at tt | pA/√Hz at tt | Share at ss_hot | pA/√Hz at ss_hot |
 |---|---|---|---|---|

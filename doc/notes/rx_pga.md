@@ -29,48 +29,38 @@ A MIM of about 0.26 pF from each output to its summing node leads the feedback. 
 
 An nfet pair at 0.7 V of input common mode needs about 0.57 V of Vgs at 0.1 µA/µm at ss_cold and leaves its tail under 0.13 V, and at the density that keeps its gate capacitance small it leaves under 0.1 V. A PMOS pair at minimum length on a well 0.2 V below its source keeps its tail 0.12 V at ss_cold (0.10 V at ss_cold_rc_low) with the cascodes in place, and the pfet's lower flicker noise suits the 3 MHz band.
 
-The input common mode follows the output common mode through the strings, and a rising input common mode squeezes the tail. The path through the pair is cut at the first-stage loads rather than at the tail: the loads are diodes for the common mode, so a change of pair current moves the output stage only through 1/gm of the loads. With the common-mode mirror's gate held at ac ground, this path alone reads −22.8 dB at tt and −11.2 dB at ss_cold at 1 kHz (loop bench, tap 0 with 2.7 R, schematic). The full return ratio starts at 24 to 28 dB with a phase near 0°, so it has no ±180° crossing below crossover at any corner, and the gain-margin figure stays at the reader's ceiling. No tail cascode is needed for the path, and the tail cascode of rx_fc would not fit under the pair cascodes at 1.62 V.
+The input common mode follows the output common mode through the strings, and a rising input common mode squeezes the tail. The path through the pair is cut at the first-stage loads rather than at the tail: the loads are diodes for the common mode, so a change of pair current moves the output stage only through 1/gm of the loads. With the common-mode mirror's gate held at ac ground, this path alone reads −22.8 dB at tt and −11.2 dB at ss_cold at 1 kHz (the block's own scratch loop bench, not kept, tap 0 with 2.7 R, schematic). The full return ratio starts at 24 to 28 dB with a phase near 0°, so it has no ±180° crossing below crossover at any corner, and the gain-margin figure stays at the reader's ceiling. No tail cascode is needed for the path, and the tail cascode of rx_fc would not fit under the pair cascodes at 1.62 V.
 
 ## Figures
 
-All figures are from the scratch configuration build/work/pga/pga.toml (schematic), with the bias from rx_bias on a 50 µA bench current, the ladder replaced by a 0.7 V source behind 2 R (2399.4 Ω) or 2.7 R (3239.2 Ω) per side with 100 fF at each summing node, 2 pF per output and fine_j driven through 1 kΩ. The loop bench breaks the differential loop at gp and gn with a series probe, and the common-mode loop between drv and tgc_out by double injection on both sides.
+The figures below come from `signoff run signoff/sahel_echo.toml` of 2026-12-25 (the time-gain benches), with rx_fc and rx_out extracted and rx_atten and rx_pga as schematics in the channel.
 
-| Figure | Target | tt | ss_cold | ss_hot | ff_cold | ss_cold_rc_low | Bench |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ss_cold_rc_low | Bench |
 |---|---|---|---|---|---|---|---|
-| GBP, MHz | ≥ 150 tt, ≥ 120 ss_hot | 171 | 163 | 138 | 195 | 189 | tgc_loop |
-| Differential PM, tap 0, 2 R / 2.7 R, ° | ≥ 50 | 85.7 / 79.8 | 92.1 / 87.0 | 90.7 / 86.3 | 79.4 / 72.3 | 73.6 / 65.7 | tgc_loop |
-| Differential PM, tap 5, 2 R / 2.7 R, ° | ≥ 50 | 84.9 / 79.8 | 88.8 / 85.0 | 88.4 / 84.7 | 80.6 / 74.3 | 75.9 / 68.4 | tgc_loop |
-| Crossover at tap 0 with 2.7 R, MHz | | 35.3 | 32.9 | 26.5 | 42.2 | 40.1 | tgc_loop |
-| Open-loop gain, tap 5, dB | | 50.3 | 53.1 | 51.0 | 47.5 | 49.9 | tgc_loop |
-| Common-mode PM, worst case, ° | ≥ 50 | 80.1 | 81.3 | 83.8 | 76.6 | 69.7 | tgc_loop |
-| Common-mode crossover, MHz | | 11.7 | 8.1 | 9.1 | 13.8 | 9.2 | tgc_loop |
+| Differential margin, worst of codes 24 to 30 and 35, ° | ≥ 50 | 69.5 | 76.4 | 73.4 | 65.3 | 58.6 | tgc_loop |
+| Crossover at code 24, MHz | | 25.6 | 24.6 | 21.0 | 29.4 | 27.4 | tgc_loop |
+| Common-mode margin, codes 24 and 35, ° | ≥ 50 | 78.9 | 79.9 | 82.4 | 75.9 | 71.7 | tgc_loop |
 | Common-mode ±180° crossing below crossover | ≥ 20 dB | none | none | none | none | none | tgc_loop |
-| Gain at 100 kHz, tap 0 / tap 5, dB | 13.0 / 18.0 with ideal 2 R | 12.84 / 17.77 | 13.91 / 18.81 | 14.16 / 19.07 | 11.41 / 16.33 | 11.46 / 16.35 | pga_gain |
-| Step at 3 MHz, least / most, dB | 1.00 ± 0.25 tt, ± 0.4 | 0.975 / 0.984 | 0.966 / 0.973 | 0.958 / 0.970 | 0.977 / 0.988 | 0.973 / 0.976 | pga_gain |
-| Bandwidth at tap 5, MHz | | 30.0 | 22.3 | 17.3 | 46.6 | 47.5 | pga_gain |
-| THD, tap 0 with 2 R, dBc | ≤ −45 | −78.1 | −79.1 | −72.1 | −79.6 | −76.7 | pga_thd |
-| THD, tap 5 with 2 R / 2.7 R, dBc | ≤ −45 | −75.8 / −77.6 | −78.3 / −79.9 | −70.1 / −71.6 | −77.4 / −79.4 | −77.3 / −78.8 | pga_thd |
-| Amplifier input noise at 3 MHz, nV/√Hz | ≤ 6 | 5.77 | 5.32 | 6.48 | 5.63 | 5.56 | pga_noise |
-| Chain noise at code 35, referred to the stage, nV/√Hz | | 11.42 | 10.73 | 12.53 | 11.03 | 10.98 | pga_noise |
-| Chain over the stage alone, range A / B, dB | ≤ 1.2 / ≤ 0.5 | 1.12 / 0.31 | 1.01 / 0.27 | 1.32 / 0.37 | 1.06 / 0.29 | 1.05 / 0.29 | pga_noise |
-| Output common mode, mV from vcm | | −1.1 | −4.9 | −2.0 | −0.2 | −2.9 | op |
-| Supply current, mA | ≤ 1.3 at tt | 1.12 | 1.00 | 1.11 | 1.15 | 0.98 | op |
-| Tail Vsd, V | | 0.41 | 0.12 | 0.33 | 0.56 | 0.10 | op |
-| Pair Vsg, V | | 0.69 | 0.80 | 0.59 | 0.72 | 0.82 | op |
+| Worst step against its design step at 3 MHz, dB | ≤ 0.25 tt, ≤ 0.4 | 0.197 | 0.166 | 0.177 | 0.199 | 0.181 | tgc_gain |
+| Range, code 0 to 35 at 3 MHz, dB | ≥ 35 | 35.05 | 34.92 | 34.90 | 35.07 | 34.91 | tgc_gain |
+| Gain at code 17 after the stage, dB | | +0.02 | +0.09 | +0.05 | −0.07 | +0.08 | tgc_gain |
+| Chain bandwidth, range A / B, MHz | ≥ 5 / ≥ 4 | 7.93 / 6.14 | 6.46 / 5.04 | 6.04 / 4.69 | 9.95 / 7.65 | 11.37 / 8.37 | tgc_gain |
+| Chain noise over the stage's, range A / B, dB | ≤ 1.2 / ≤ 0.5 | 0.90 / 0.28 | 0.91 / 0.31 | 0.78 / 0.26 | 1.06 / 0.32 | 1.11 / 0.34 | tgc_noise |
+| THD at code 17 / 30 / 35, dBc | ≤ −45 | −49.6 / −66.9 / −71.0 | −48.4 / −61.6 / −67.8 | −51.9 / −63.7 / −67.2 | −47.1 / −69.6 / −74.3 | −45.7 / −57.6 / −63.2 | tgc_thd |
 
-The 3 MHz gain departs from the ideal ratio at the resistor corners because the bench source is an ideal resistor while the strings move with the res corner; with the ladder in the same poly the ratio holds. The chain noise uses the bench's two 2 R resistors (8.9 nV/√Hz) for the legs, and the stage's own output noise is taken as 21 nV/√Hz (range A) and 42 nV/√Hz (range B) at every corner. The supply current is 2.0 mW at tt.
+The input offset at codes 29 and 30 lies between −2.49 and +2.25 mV over the 30 samples at ss_cold (mismatch bench, limit 3 mV), and the largest pedestal across codes 28 to 31 on 10 samples there is 3.76 mV (tgc_glitch, limit 10 mV). rx_pga draws 1.15 mA at tt, 2.08 mW with rx_atten (power bench, limit 2.5 mW). THD at code 17 is the stage's own range A distortion at full scale, which the chain passes at unity gain.
 
-The input offset over 30 fixed-seed samples at ss_cold (pga_mc, tap 0 with 2 R, output offset over the noise gain of 5.47) lies between −2.38 and +1.74 mV, σ 0.98 mV, against 3 mV. The output common mode of the same samples lies between −14.0 and +1.8 mV.
-
-Only taps 0 and 5 were read in the loop bench. Start-up, a step of the enables with its charge injection, the tone bench through the chain and the three crossings outside the five corners were not run.
+The block was first designed alone in scratch decks that are not kept (2 R or 2.7 R bench sources with 100 fF on each summing node). There it gave a GBP of 171 MHz at tt and 138 MHz at ss_hot, 47.5 to 53.1 dB of open-loop gain at tap 5, and an amplifier input noise of 5.3 to 6.5 nV/√Hz at 3 MHz. Its tail kept 0.12 V at ss_cold and 0.10 V at ss_cold_rc_low.
 
 ## Open items
 
-- At ss_hot the amplifier's input noise is 6.48 nV/√Hz and the chain sits 1.32 dB over range A's stage noise, if that budget holds at every corner and not at tt alone.
-- The tail keeps 0.12 V at ss_cold and 0.10 V at ss_cold_rc_low, and the error pair's tail 0.08 V. The inherent common-mode path rises to −11 dB at ss_cold because of it, which is still far below one.
-- The summing-node load of rx_atten is an estimate of 100 fF per side. The differential margin at tap 0 with 2.7 R is the figure it moves most.
+- The range from code 0 to 35 at 3 MHz is 34.90 to 34.92 dB at ss_hot, ss_cold and ss_cold_rc_low against 35 dB, which needs more loop gain at 3 MHz (see History).
+- The tail keeps 0.12 V at ss_cold and 0.10 V at ss_cold_rc_low in the block bench, and the error pair's tail 0.08 V. The inherent common-mode path rises to −11 dB at ss_cold because of it, which is still far below one.
+- Start-up of the block from a supply ramp was not run on its own. The startup bench of the channel runs it with the rest, and only the stage's outputs are read there.
 
 ## History
+
+The first five entries come from the block's scratch decks (pga_gain, pga_noise, pga_thd and a block tgc_loop), which are not kept. The later ones come from the channel's benches.
 
 The first cut ran the pair at 0.17 mA per side without cascodes, with l = 0.5 loads in moderate inversion and 40 kΩ on the midpoint. Its differential margins were 90° and over, but the amplifier's own input noise was about 10 nV/√Hz and the chain 14.8 nV/√Hz (pga_noise, tt). The loads' flicker and thermal noise were each larger than the pair's, because an nfet at l = 0.5 and 2 µA/µm has more gm than the 0.15 µm pfet pair it loads. Loads at l = 2 in strong inversion (gm 1.9 mS against the pair's 3.4 mS) and 0.23 mA per side brought the input noise to 5.8 nV/√Hz and the chain to 11.4 nV/√Hz. The output sink keeps the load's length so that its current stays 1.25 times the load's at every corner.
 
