@@ -78,7 +78,7 @@ xmer cmg vcm te vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=4 ad=58 as=58 pd=202
 xmda da da vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
 xmdb cmg cmg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
 
-* feedback lead, about 0.26 pF from each output to its summing node, bottom plate on the output
+* feedback capacitor, about 0.26 pF from each output to its summing node, bottom plate on the output
 * the ladder's switches put about 2 pF on each summing node, which with the 2 R to 3 R source and the
 * string made a pole near the loop's crossover and left 48 degrees at leg 1 (tgc_loop, tt)
 xclp sump tgc_outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -86,7 +86,7 @@ xcln sumn tgc_outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * feedback strings, unit w=1.41 like the ladder
 * from each output 9 pieces to tap 0 (8.93 R), then one piece per tap
-* the taps step by 1.042 dB, not 1.00, because the loop's finite gain and the lead take 0.05 to 0.3 dB
+* the taps step by 1.042 dB, not 1.00, because the loop's finite gain and the feedback capacitor take 0.05 to 0.3 dB
 * at 3 MHz, more at tap 5 and on leg 0; with exact 1 dB taps the range from code 0 to 35 read 34.85 dB
 xrsp0 tgc_outn sp1 vss sky130_fd_pr__res_high_po w=1.41 l=3.962
 xrsp1 sp1 sp2 vss sky130_fd_pr__res_high_po w=1.41 l=3.962

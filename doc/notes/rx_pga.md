@@ -10,7 +10,7 @@ The common-mode loop senses tgc_outp and tgc_outn through 40 kΩ each, passes th
 
 Each tap has one nfet switch per side (50/0.15 µm, about 160 Ω at ss_cold with 0.7 V on its channel), and each tap's two switch gates are driven by two inverters from fine_j.
 
-A MIM of about 0.26 pF from each output to its summing node leads the feedback. The ladder's switches put about 2 pF on each summing node, which with the source resistance and the string makes a pole near the loop's crossover. The taps step by 1.042 dB at dc rather than 1.00 dB, because the loop's finite gain and the lead shorten each step at 3 MHz, most at tap 5 and on leg 0, and with exact taps the range from code 0 to 35 fell short of 35 dB.
+A MIM of about 0.26 pF from each output to its summing node advances the feedback's phase. The ladder's switches put about 2 pF on each summing node, which with the source resistance and the string makes a pole near the loop's crossover. The taps step by 1.042 dB at dc rather than 1.00 dB, because the loop's finite gain and that capacitor shorten each step at 3 MHz, most at tap 5 and on leg 0, and with exact taps the range from code 0 to 35 fell short of 35 dB.
 
 ## Ports
 
@@ -72,17 +72,17 @@ Tap switches at w = 20 µm measured 401 Ω at ss_cold (3.7% of 8.93 R), and the 
 
 A 40 by 40 µm lag capacitor left 49° of common-mode margin at ss_cold_rc_low; 60 by 60 µm gives 70°.
 
-In the channel the differential margin read 48.2° at leg 1 (codes 24 to 29, tgc_loop, tt) against 79.8° in the block bench, which had put 100 fF on each summing node for the ladder. The ladder's six leg switches of 360 µm, the tap switches and the pair's gates put about 2 pF there, and with the 2 R to 3 R source and the string that made a pole near the 25 MHz crossover. Three ways of leading the feedback were tried at tt (tgc_loop and tgc_gain, scratch copies of the cell):
+In the channel the differential margin read 48.2° at leg 1 (codes 24 to 29, tgc_loop, tt) against 79.8° in the block bench, which had put 100 fF on each summing node for the ladder. The ladder's six leg switches of 360 µm, the tap switches and the pair's gates put about 2 pF there, and with the 2 R to 3 R source and the string that made a pole near the 25 MHz crossover. Three ways of advancing the feedback's phase were tried at tt (tgc_loop and tgc_gain, scratch copies of the cell):
 
-| Lead | Worst margin | Range, code 0 to 35 at 3 MHz |
+| Feedback capacitor | Worst margin | Range, code 0 to 35 at 3 MHz |
 |---|---|---|
 | none | 48.2° | 34.94 dB |
 | 0.26 pF from each output to its summing node | 69.5° | 34.85 dB |
 | 0.39 pF from each output to its summing node | 80.2° | 34.77 dB |
 | 0.8 pF across the string's first 8.93 R | 63.7° at 0.58 pF, 69.1° at 0.8 pF | 34.94 dB, with a coarse step 0.1 dB smaller on leg 0 |
-| 0.26 pF lead with a 1.6 pF Miller capacitor | 58.9° | 34.90 dB |
+| 0.26 pF with a 1.6 pF Miller capacitor | 58.9° | 34.90 dB |
 
-The 0.26 pF lead is kept, with 58.6° at ss_cold_rc_low, its worst corner. Every lead shortens the gain at tap 5 more than at tap 0, and the loop's finite gain costs leg 0 more than the others because its source resistance is the lowest (2 R against up to 3 R), so with exact 1 dB taps the range from code 0 to 35 read 34.85 dB at tt against at least 35. The taps now step by 1.042 dB at dc, which gives 35.05 dB at tt and leaves the coarse step from code 29 to 30 at 0.82 dB, 0.20 dB under its design step (tgc_step_tt allows 0.25). At ss_hot, ss_cold and ss_cold_rc_low the range is 34.90 to 34.92 dB, which signoff/pending lists. A larger tap step would take the coarse step past its limit at tt, so the range at the slow corners needs more loop gain at 3 MHz, not another string.
+The 0.26 pF capacitor is kept, with 58.6° at ss_cold_rc_low, its worst corner. Every such capacitor shortens the gain at tap 5 more than at tap 0, and the loop's finite gain costs leg 0 more than the others because its source resistance is the lowest (2 R against up to 3 R), so with exact 1 dB taps the range from code 0 to 35 read 34.85 dB at tt against at least 35. The taps now step by 1.042 dB at dc, which gives 35.05 dB at tt and leaves the coarse step from code 29 to 30 at 0.82 dB, 0.20 dB under its design step (tgc_step_tt allows 0.25). At ss_hot, ss_cold and ss_cold_rc_low the range is 34.90 to 34.92 dB, which signoff/pending lists. A larger tap step would take the coarse step past its limit at tt, so the range at the slow corners needs more loop gain at 3 MHz, not another string.
 
 With rx_pga on rx_bias's vbp and vbn, the stage's own common-mode loop lost its margin: cm_gain_margin_a read 6.3 dB at 1.19 MHz at ss_cold_rc_low and under 20 dB at every corner, and pm_cm_a 46.3° (loop bench, the whole run of signoff/sahel_echo.toml). A scratch copy that fed rx_pga from a second rx_bias gave 43.7 dB back, so the path ran through the shared bias lines. The 2000 µm tail's drain follows the pga's input common mode, its overlap capacitance put that signal on vbp, and rx_fc's tail took it up. rx_pga now mirrors vbp and vbn once each into its own lines on diodes with a MIM to their rails, for 30 µA more, and the stage's margin is 43.7 dB again.
 
