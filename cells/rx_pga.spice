@@ -16,7 +16,7 @@ xcnref nref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * tail, 50 p_units on the local pmos line
 xmtail cs pref vdd vdd sky130_fd_pr__pfet_01v8 w=2000 l=0.5 nf=50 ad=580 as=580 pd=2029 ps=2029
 
-* input pair, 0.23 mA per side at about 0.5 uA/um
+* input pair, 0.25 mA per side at about 0.6 uA/um
 * pmos, because an nfet at 0.7 V leaves its tail under 0.1 V at ss_cold. minimum length and a forward-biased
 * well keep vsg near 0.8 V there; the width is set by the gate capacitance on the summing node, which sees
 * 2 to 2.5 k, and by the noise of the loads that this gm must outweigh

@@ -2,7 +2,7 @@
 
 rx_pga is a two-stage, fully differential Miller amplifier closed around two tapped feedback strings. The ladder's current enters the summing nodes sump and sumn, the tap switch of the selected tap joins the string to its summing node, and the string runs from tgc_outn to sump and from tgc_outp to sumn. The transresistance from an output to tap j is 2R·10^((13 + 1.042 j)/20), built from res_high_po strips at w = 1.41 µm, the ladder's width: nine strips of l = 3.962 µm to tap 0 (8.93 R) and one strip per further tap, each length counting its head term.
 
-The first stage is a PMOS pair (2 × 440/0.15 µm, 0.23 mA per side) on its own forward-biased well, with PMOS cascodes in the same well. Its loads are l = 2 nfets in strong inversion whose gates sit on the 10 kΩ midpoint of the two first-stage outputs, so they are current sources for the differential signal and diodes for the common mode. The second stage is an nfet sink that copies the load (1.25 times its width) against a PMOS source that takes its whole current from the common-mode mirror. Each side has a 2.3 pF Miller capacitor with a 1.66 kΩ zero resistor.
+The first stage is a PMOS pair (2 × 440/0.15 µm, 0.25 mA per side from a tail of 50 p_units) on its own forward-biased well, with PMOS cascodes in the same well. Its loads are l = 2 nfets in strong inversion whose gates sit on the 10 kΩ midpoint of the two first-stage outputs, so they are current sources for the differential signal and diodes for the common mode. The second stage is an nfet sink that copies the load (1.25 times its width) against a PMOS source that takes its whole current from the common-mode mirror. Each side has a 2.3 pF Miller capacitor with a 1.66 kΩ zero resistor.
 
 The pair well (pw) sits about 0.2 V below the common source through 20 kΩ, and 15 kΩ more with a diode at the cascodes' density sets the cascode gate, so the pair keeps 0.25 to 0.34 V across it at every corner. One n_unit carries this chain.
 
