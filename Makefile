@@ -8,6 +8,8 @@ AC_RUN ?= build/signoff/sahel_echo.sim.ac/spec/ac/tt
 NOISE_RUN ?= build/signoff/sahel_echo.sim.noise/spec/noise/tt
 MODEL_RUN ?= build/signoff/sahel_echo.sim.model/spec/model/tt
 THD_RUN ?= build/signoff/sahel_echo.sim.thd/spec/thd/tt
+TGC_GAIN_RUN ?= build/signoff/sahel_echo.sim.tgc_gain/spec/tgc_gain/tt
+TGC_RAMP_RUN ?= build/signoff/sahel_echo.sim.tgc_ramp/spec/tgc_ramp/tt
 OVERLOAD_CORNERS := tt ss_cold ff_cold
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/rx_*.py))
@@ -15,7 +17,7 @@ MERGED := $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUTS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: test pytest layout extract layout-plots signoff echo model-thd model-noise overload noise-breakdown cosim \
-	datasheet-plots clean
+	datasheet-plots tgc-plots clean
 
 test: pytest layout signoff
 
@@ -71,6 +73,16 @@ $(NOISE_RUN)/run.log: | $(VENV)/ready layout extract
 # long records on the model, with the transistors' figures at tt beside them
 $(MODEL_RUN)/model_params.json: | $(VENV)/ready layout extract
 	$(RUN) signoff sim signoff/sahel_echo.toml model --corner tt
+
+# the time-gain chain's gain at every code and the ramp with the sequencer, at tt
+tgc-plots: $(VENV)/ready $(TGC_GAIN_RUN)/run.log $(TGC_RAMP_RUN)/run.log
+	$(RUN) python scripts/plot_tgc.py $(TGC_GAIN_RUN) $(TGC_RAMP_RUN) doc/tgc_tt.png
+
+$(TGC_GAIN_RUN)/run.log: | $(VENV)/ready layout extract
+	$(RUN) signoff sim signoff/sahel_echo.toml tgc_gain --corner tt
+
+$(TGC_RAMP_RUN)/run.log: | $(VENV)/ready layout extract cosim
+	$(RUN) signoff sim signoff/sahel_echo.toml tgc_ramp --corner tt
 
 $(THD_RUN)/post.log: | $(VENV)/ready layout extract
 	$(RUN) signoff sim signoff/sahel_echo.toml thd --corner tt

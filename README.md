@@ -108,6 +108,7 @@ rx_fc (24803 µm²) and rx_out (55118 µm²) pass `signoff run signoff/rx_fc.tom
 | `make model-noise` | the model's range B noise spectrum from 100 kHz to 20 MHz into doc/records/model_noise_tt.md, from the model bench run at tt |
 | `make overload` | the overload run of range B at three times full scale on the transistors, at tt, ss_cold and ff_cold (records/sahel_echo_records.toml) |
 | `make noise-breakdown` | range B noise at 3 MHz by device group at tt and ss_hot, on the schematic (records/sahel_echo_records.toml) |
+| `make tgc-plots` | writes doc/tgc_tt.png, the gain at every code and the ramp, from the tgc_gain and tgc_ramp runs at tt (run first where build/ has none) |
 | `make cosim` | compiles rtl/tgc_seq.sv with Icarus into build/cosim/tgc_seq, which the tgc_ramp and tgc_glitch benches run through d_cosim |
 | `make datasheet-plots` | writes doc/zt_frequency.png and doc/noise_spectrum.png from the ac, noise and model runs at tt (`signoff sim ... --corner tt`, run first where build/ has none) and the model's noise record |
 

@@ -199,7 +199,11 @@ The pulse-echo burst, an eight-cycle 3.5 MHz burst of about 0.5 mA in the motion
 
 The drawn rx_fc and rx_out, from `make layout-plots`.
 
-The plots are made from the runs at tt of the run above by `make datasheet-plots AC_RUN=build/signoff/sahel_echo/spec/ac/tt NOISE_RUN=build/signoff/sahel_echo/spec/noise/tt MODEL_RUN=build/signoff/sahel_echo/spec/model/tt` (scripts/plot_datasheet.py) and scripts/plot_echo.py on build/signoff/sahel_echo/spec/echo/tt (the plot of `make echo`, echo_tt +0.67 and +0.62 dB), and from the GDS by `make layout-plots` (scripts/plot_layout.py).
+![Time-gain chain at tt](tgc_tt.png)
+
+The time-gain chain's gain after the stage at every code at 3 MHz in both ranges, against the code map of 1 dB taps and 6.02 dB legs (tgc_gain at tt), and tgc_out through the sequencer-driven ramp: a jump from code 35 to 0, a retrigger to code 26 and a ramp to 35 at 1 µs a step with the tone set for 1.0 Vpp at code 35, then the same ramp silent (tgc_ramp at tt).
+
+The plots are made from the runs at tt of the run above by `make datasheet-plots AC_RUN=build/signoff/sahel_echo/spec/ac/tt NOISE_RUN=build/signoff/sahel_echo/spec/noise/tt MODEL_RUN=build/signoff/sahel_echo/spec/model/tt` (scripts/plot_datasheet.py) and scripts/plot_echo.py on build/signoff/sahel_echo/spec/echo/tt (the plot of `make echo`, echo_tt +0.68 and +0.64 dB), by `make tgc-plots` with TGC_GAIN_RUN and TGC_RAMP_RUN set to the same run's tgc_gain and tgc_ramp folders at tt (scripts/plot_tgc.py), and from the GDS by `make layout-plots` (scripts/plot_layout.py).
 
 ## What was not simulated
 
