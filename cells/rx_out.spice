@@ -10,11 +10,12 @@
 * the pfet replicas run below the density of the devices they copy, which offsets the drain-induced
 * threshold shift of the output pfet at tt. both pfets sit in their own wells tied to source to
 * keep vbabp above the sink knee at ss_cold.
-* the four pfets of this loop are l=0.16. the threshold shift of the output and floating pfets grows
-* with vdd, and at l=0.15 it let the quiescent current reach 8.9 mA per side at ff_cold. l=0.16 halves
-* that and leaves vbabp 0.19 V at ss_cold, where l=0.18 left only 0.10 V.
-xprep_out replica_p replica_p vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.16 nf=6 ad=23.1986 as=30.9314 pd=161.73 ps=215.64
-xprep_float vbabp vbabp replica_p replica_p sky130_fd_pr__pfet_01v8 w=1000 l=0.16 nf=37 ad=148.908 as=148.908 pd=1037.97 ps=1037.97
+* the four pfets of this loop are l=0.17. at l=0.16 the drain-induced threshold shift of the fast corner
+* made the output pfet's current follow the output voltage and the quiescent current follow vdd, and
+* range a thd was -43 dbc at ff and 1.62 v. l=0.17 leaves vbabp 0.15 v at ss_cold, 60 mv above the
+* sink's saturation voltage, where l=0.18 left 0.10 v.
+xprep_out replica_p replica_p vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.17 nf=6 ad=23.1986 as=30.9314 pd=161.73 ps=215.64
+xprep_float vbabp vbabp replica_p replica_p sky130_fd_pr__pfet_01v8 w=1000 l=0.17 nf=37 ad=148.908 as=148.908 pd=1037.97 ps=1037.97
 xnrep_sink vbabp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcrep_p vdd vbabp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
@@ -40,14 +41,14 @@ xprep_top_n casc_top_n vbpcl vdd vdd sky130_fd_pr__pfet_01v8 w=26.665 l=5 nf=1 a
 
 * outp output devices
 * the pfet is wide and low in current density so that its gate bias stack fits 1.62 V at ss_cold
-xpout_p outp op vdd vdd sky130_fd_pr__pfet_01v8 w=8000 l=0.16 nf=292 ad=1159.91 as=1175.79 pd=8084.02 ps=8194.76
+xpout_p outp op vdd vdd sky130_fd_pr__pfet_01v8 w=8000 l=0.17 nf=292 ad=1159.91 as=1175.79 pd=8084.02 ps=8194.76
 xnout_p outp gn_p vss vss sky130_fd_pr__nfet_01v8 w=4000 l=0.15 nf=146 ad=579.953 as=587.897 pd=4042.01 ps=4097.38
 
 * outp floating pair
 * the l=1 nfet sets the quiescent current. the floating pfet is wide so that gn_p follows op and the
-* output nfet takes its share of the sinking. it carries 12 % of the control current at ss_cold and
-* half at ff_cold, and a narrower one costs range a distortion at ss_cold_rc_low.
-xpfloat_p gn_p vbabp op op sky130_fd_pr__pfet_01v8 w=3600 l=0.16 nf=131 ad=525.967 as=525.967 pd=3665.64 ps=3665.64
+* output nfet takes its share of the sinking. it carries 11 % of the control current at ss_cold and
+* a third at ff_cold, and a narrower one costs range a distortion at ss_cold_rc_low.
+xpfloat_p gn_p vbabp op op sky130_fd_pr__pfet_01v8 w=3600 l=0.17 nf=131 ad=525.967 as=525.967 pd=3665.64 ps=3665.64
 xnfloat_p op vbabn gn_p vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=14 ad=52.2014 as=59.6587 pd=364.07 ps=416.08
 
 * outp control source and sink, 20 units each
@@ -66,11 +67,11 @@ xrzero_p2 gn_p comp_p2 vss sky130_fd_pr__res_high_po w={rz_w} l={rz_l}
 xcmiller_p2 comp_p2 outp sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_l}
 
 * outn output devices
-xpout_n outn on vdd vdd sky130_fd_pr__pfet_01v8 w=8000 l=0.16 nf=292 ad=1159.91 as=1175.79 pd=8084.02 ps=8194.76
+xpout_n outn on vdd vdd sky130_fd_pr__pfet_01v8 w=8000 l=0.17 nf=292 ad=1159.91 as=1175.79 pd=8084.02 ps=8194.76
 xnout_n outn gn_n vss vss sky130_fd_pr__nfet_01v8 w=4000 l=0.15 nf=146 ad=579.953 as=587.897 pd=4042.01 ps=4097.38
 
 * outn floating pair
-xpfloat_n gn_n vbabp on on sky130_fd_pr__pfet_01v8 w=3600 l=0.16 nf=131 ad=525.967 as=525.967 pd=3665.64 ps=3665.64
+xpfloat_n gn_n vbabp on on sky130_fd_pr__pfet_01v8 w=3600 l=0.17 nf=131 ad=525.967 as=525.967 pd=3665.64 ps=3665.64
 xnfloat_n on vbabn gn_n vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=14 ad=52.2014 as=59.6587 pd=364.07 ps=416.08
 
 * outn control source and sink

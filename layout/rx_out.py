@@ -7,16 +7,16 @@ import klayout.db as db
 
 # device sizes in um, (w, l); cells/rx_out.spice must say the same
 SIZES = {
-    "pout": (8000, 0.16),
+    "pout": (8000, 0.17),
     "nout": (4000, 0.15),
-    "pfloat": (3600, 0.16),
+    "pfloat": (3600, 0.17),
     "nfloat": (360, 1),
     "psource": (824, 0.5),
     "pcasc": (1600, 0.5),
     "ncasc": (50, 0.5),
     "nsink": (200, 1),
-    "prep_out": (160, 0.16),
-    "prep_float": (1000, 0.16),
+    "prep_out": (160, 0.17),
+    "prep_float": (1000, 0.17),
     "prep_source": (80, 0.5),
     "nrep_sink": (20, 1),
     "nrep_float": (40, 1),
