@@ -23,8 +23,12 @@ vgp gp inp dc 0 ac 0
 vgn gn inn dc 0 ac 0
 
 * the summing nodes held at ac ground while the gates are driven, for the amplifier's loaded gain
-cholp inp 0 1f
-choln inn 0 1f
+* each node is grounded through a source at its own operating point, behind a resistor that opens for the
+* closed loop. a 1 F capacitor in their place let the transient fallback leave inp near 0 V.
+vgroundp groundp 0 dc 0.7
+vgroundn groundn 0 dc 0.7
+rgroundp inp groundp 1e15
+rgroundn inn groundn 1e15
 
 * a start near the working point, because gmin and source stepping fail on this loop
 .nodeset v(outp)=0.7 v(outn)=0.7 v(inp)=0.7 v(inn)=0.7 v(xdut.op)={vdd-0.65} v(xdut.on)={vdd-0.65}
@@ -39,9 +43,16 @@ foreach scope a b
     reset
   end
 
+  * the closed channel's operating point, which the grounding sources then keep
+  op
+  let inp_v = v(inp)
+  let inn_v = v(inn)
+  alter vgroundp dc = $&inp_v
+  alter vgroundn dc = $&inn_v
+
   * gates driven apart with the summing nodes held, so the network loads the outputs and feeds nothing back
-  alter cholp = 1
-  alter choln = 1
+  alter rgroundp = 1m
+  alter rgroundn = 1m
   alter @iin[acmag]=0
   alter @vgp[acmag]=0.5
   alter @vgn[acmag]=0.5
@@ -53,8 +64,8 @@ foreach scope a b
   wrdata channel_{$scope}.txt vod vid igate
 
   * the element current into inp alone, as the ac bench drives it
-  alter cholp = 1f
-  alter choln = 1f
+  alter rgroundp = 1e15
+  alter rgroundn = 1e15
   alter @iin[acmag]=1
   alter @vgp[acmag]=0
   alter @vgn[acmag]=0
