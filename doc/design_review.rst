@@ -303,11 +303,10 @@ schematic, unless another run is named.
        spreads from 2.0 to 15.8 mA per side, 37 mW idle at ff_cold.
      - moderate
      - The pfet cascodes take their gate from their own replica at their own density, and the floating
-       pfet loop and the output pfets are l = 0.16 um (the design note "rx_out quiescent current spread").
-     - iq bench in ``signoff run signoff/rx_out.toml``: 2.18 to 4.82 mA per side at the five corners
-       (row iq_out, 2.0 to 5.3 mA); idle power in the datasheet, 22.8 mW at ff_cold before the input
-       common-mode hold and 27.0 mW with it (startup bench), against the 25 mW goal, listed in
-       signoff/pending.
+       pfet loop and the output pfets are l = 0.17 um (the design note "rx_out quiescent current spread").
+     - iq bench in ``signoff run signoff/rx_out.toml``: 2.15 to 3.86 mA per side at the five corners
+       (row iq_out, 2.0 to 5.3 mA); idle power in the datasheet, 25.6 mW at ff_cold (startup bench),
+       against the 25 mW goal, listed in signoff/pending.
    * - 32
      - CI took 61 minutes on 8 cores because the extracted netlists keep one device per finger.
      - serious
@@ -421,3 +420,9 @@ Review of the plan for the common-mode and drawing issues
      - minor
      - Unit R of 1.2 kohm, the leg's noise then 6.3 nV/rtHz per side.
      - tgc_noise at code 35, both ranges, five corners (rows tgc_noise_a and tgc_noise_b).
+   * - 45
+     - THD −42.9 dBc with fast transistors at 1.62 V, because the l = 0.16 um output pfet's current
+       follows the output.
+     - serious
+     - Loop pfets at l = 0.17 um.
+     - thd bench, fast, 1.62 to 1.8 V (row thd_a_ff_low_supply).

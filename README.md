@@ -24,70 +24,73 @@ Only SIGNOFF PASS from `signoff run signoff/sahel_echo.toml` is signed off. The 
 
 ## Results
 
-rx_fc and rx_out are drawn (layout/), and every bench simulates them as extracted by Magic (capacitance only, parallel fingers merged with their mismatch multipliers) with rx_bias, rx_cmfb, rx_range, rx_cmhold, rx_atten and rx_pga as schematics with estimated wire loads and MIM bottom plates. In the tgc_ramp and tgc_glitch benches the sequencer runs in Icarus through ngspice's d_cosim and drives the enables through bridges with 0.3 ns edges. The table below is the datasheet's, printed by `python3 scripts/datasheet_rows.py build/signoff/sahel_echo/spec/values.csv signoff/sahel_echo.limits.toml signoff/sahel_echo.toml` from the run `signoff run signoff/sahel_echo.toml` of 2026-12-25, over the five corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, res and cap high), ss_hot (1.62 V, 85 °C, high), ff_cold (1.98 V, 0 °C, low) and ss_cold_rc_low (1.62 V, 0 °C, low).
+rx_fc and rx_out are drawn (layout/), and every bench simulates them as extracted by Magic (capacitance only, parallel fingers merged with their mismatch multipliers) with rx_bias, rx_cmfb, rx_range, rx_cmhold, rx_atten and rx_pga as schematics with estimated wire loads and MIM bottom plates. In the tgc_ramp and tgc_glitch benches the sequencer runs in Icarus through ngspice's d_cosim and drives the enables through bridges with 0.3 ns edges. The table below is the datasheet's, printed by `python3 scripts/datasheet_rows.py build/signoff/sahel_echo/spec/values.csv signoff/sahel_echo.limits.toml signoff/sahel_echo.toml` from the run `signoff run signoff/sahel_echo.toml` of 2026-12-26, over the five corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, res and cap high), ss_hot (1.62 V, 85 °C, high), ff_cold (1.98 V, 0 °C, low) and ss_cold_rc_low (1.62 V, 0 °C, low).
 
 | Row | Limit | tt | Worst (where) | Met | Source | Bench |
 |---|---|---|---|---|---|---|
-| bw_a | ≥ 5 MHz | 8.39 MHz | 6.553 MHz (ss_hot) | yes | extracted | ac |
-| bw_b | ≥ 4 MHz | 6.32 MHz | 4.93 MHz (ss_hot) | yes | extracted | ac |
-| bw_b_stretch | ≥ 5 MHz | 6.32 MHz | 4.93 MHz (ss_hot) | no (stretch) | extracted | ac |
-| noise_b | ≤ 150 pA/rtHz | 105 pA/rtHz | 119 pA/rtHz (ss_hot) | yes | extracted | noise |
-| noise_b_stretch | ≤ 100 pA/rtHz | 105 pA/rtHz | 119 pA/rtHz (ss_hot) | no (stretch) | extracted | noise |
-| pm_dm_a | ≥ 50 deg | 69.71 deg | 53.59 deg (ss_cold_rc_low) | yes | extracted | loop |
-| pm_dm_b | ≥ 50 deg | 68.92 deg | 55.23 deg (ss_cold_rc_low) | yes | extracted | loop |
-| pm_cm_a | ≥ 50 deg | 72.51 deg | 67.66 deg (ss_cold_rc_low) | yes | extracted | loop |
-| pm_cm_b | ≥ 50 deg | 72.92 deg | 67.18 deg (ss_cold_rc_low) | yes | extracted | loop |
-| tone_cm | ≤ 100 mV | 13.44 mV | 32.71 mV (ss_cold_rc_low) | yes | extracted | tone |
-| tone_cm_1mhz | ≤ 300 mV | 13.26 mV | 32.08 mV (ss_cold_rc_low) | yes | extracted | tone |
-| thd_a | ≤ -45 dBc | -49.33 dBc | -47.19 dBc (ff_cold) | yes | extracted | thd |
-| mc_vocm | -50 to 50 mV |  | -31.75 mV (ss_cold sample 4) | yes | extracted | mismatch |
-| mc_vod | -10 to 10 mV |  | -4.524 mV (ss_cold sample 30) | yes | extracted | mismatch |
-| power | ≤ 28 mW | 20.25 mW | 20.25 mW (tt) | yes | extracted | power |
-| echo_tt | -1.5 to 1.5 dB | 0.6832 dB | 0.6832 dB (tt) | yes | extracted | echo |
-| echo | -3 to 3 dB | 0.6832 dB | 1.547 dB (ss_hot) | yes | extracted | echo |
-| startup | ≤ 10 us | 3.173 us | 6.253 us (ss_hot) | yes | extracted | startup |
-| model_zt_b | -1 to 1 dB | -0.04986 dB | -0.1489 dB (ss_hot) | yes | model against extracted | model |
-| tgc_ramp_tt | ≤ 0.3 dB | 0.1978 dB | 0.1978 dB (tt) | yes | extracted, sequencer in Icarus | tgc_ramp |
-| tgc_ramp | ≤ 0.5 dB | 0.1978 dB | 0.1998 dB (ff_cold) | yes | extracted, sequencer in Icarus | tgc_ramp |
-| pga_pm_dm | ≥ 50 deg | 69.51 deg | 58.56 deg (ss_cold_rc_low) | yes | extracted | tgc_loop |
-| pga_pm_cm | ≥ 50 deg | 78.89 deg | 71.68 deg (ss_cold_rc_low) | yes | extracted | tgc_loop |
+| bw_a | ≥ 5 MHz | 8.517 MHz | 6.616 MHz (ss_hot) | yes | extracted | ac |
+| bw_b | ≥ 4 MHz | 6.381 MHz | 4.962 MHz (ss_hot) | yes | extracted | ac |
+| bw_b_stretch | ≥ 5 MHz | 6.381 MHz | 4.962 MHz (ss_hot) | no (stretch) | extracted | ac |
+| noise_b | ≤ 150 pA/rtHz | 105.1 pA/rtHz | 119 pA/rtHz (ss_hot) | yes | extracted | noise |
+| noise_b_stretch | ≤ 100 pA/rtHz | 105.1 pA/rtHz | 119 pA/rtHz (ss_hot) | no (stretch) | extracted | noise |
+| pm_dm_a | ≥ 50 deg | 68.2 deg | 52.84 deg (ss_cold_rc_low) | yes | extracted | loop |
+| pm_dm_b | ≥ 50 deg | 68.27 deg | 54.83 deg (ss_cold_rc_low) | yes | extracted | loop |
+| pm_cm_a | ≥ 50 deg | 71.64 deg | 67.23 deg (ss_cold_rc_low) | yes | extracted | loop |
+| pm_cm_b | ≥ 50 deg | 71.97 deg | 66.67 deg (ss_cold_rc_low) | yes | extracted | loop |
+| tone_cm | ≤ 100 mV | 15.55 mV | 34.43 mV (ss_cold_rc_low) | yes | extracted | tone |
+| tone_cm_1mhz | ≤ 300 mV | 14.59 mV | 32.8 mV (ss_cold_rc_low) | yes | extracted | tone |
+| thd_a | ≤ -45 dBc | -52.5 dBc | -47.56 dBc (ff_cold) | yes | extracted | thd |
+| mc_vocm | -50 to 50 mV |  | -31.99 mV (ss_cold sample 4) | yes | extracted | mismatch |
+| mc_vod | -10 to 10 mV |  | -4.071 mV (ss_cold sample 30) | yes | extracted | mismatch |
+| power | ≤ 28 mW | 19.61 mW | 19.61 mW (tt) | yes | extracted | power |
+| echo_tt | -1.5 to 1.5 dB | 0.6984 dB | 0.6984 dB (tt) | yes | extracted | echo |
+| echo | -3 to 3 dB | 0.6984 dB | 1.563 dB (ss_hot) | yes | extracted | echo |
+| startup | ≤ 10 us | 3.171 us | 6.253 us (ss_hot) | yes | extracted | startup |
+| model_zt_b | -1 to 1 dB | -0.06354 dB | -0.1535 dB (ss_hot) | yes | model against extracted | model |
+| tgc_ramp_tt | ≤ 0.3 dB | 0.1979 dB | 0.1979 dB (tt) | yes | extracted, sequencer in Icarus | tgc_ramp |
+| tgc_ramp | ≤ 0.5 dB | 0.1979 dB | 0.1999 dB (ff_cold) | yes | extracted, sequencer in Icarus | tgc_ramp |
+| pga_pm_dm | ≥ 50 deg | 69.5 deg | 58.55 deg (ss_cold_rc_low) | yes | extracted | tgc_loop |
+| pga_pm_cm | ≥ 50 deg | 78.89 deg | 71.69 deg (ss_cold_rc_low) | yes | extracted | tgc_loop |
 | tgc_seq_failures | ≤ 0  | 0  | 0  (tt) | yes | logic in Icarus | tgc_seq |
 | tgc_seq_reset | ≤ 0  | 0  | 0  (tt) | yes | logic in Icarus | tgc_seq |
-| op_settle_ac | ≤ 1 mV | 1e-07 mV | 0.0176 mV (ff_cold) | yes | extracted | ac |
-| op_settle_noise | ≤ 1 mV | 4e-08 mV | 0.009494 mV (ff_cold) | yes | extracted | noise |
-| op_settle_loop | ≤ 1 mV | 6e-08 mV | 0.01526 mV (ff_cold) | yes | extracted | loop |
-| cm_gain_margin_a | ≥ 20 dB | 46.97 dB | 43.7 dB (ss_cold_rc_low) | yes | extracted | loop |
-| cm_gain_margin_b | ≥ 20 dB | 46.97 dB | 43.7 dB (ss_cold_rc_low) | yes | extracted | loop |
-| pm_hold_a | ≥ 50 deg | 99.73 deg | 95.78 deg (ss_hot) | yes | extracted | loop |
-| pm_hold_b | ≥ 50 deg | 90.27 deg | 85.28 deg (ss_cold) | yes | extracted | loop |
+| op_settle_ac | ≤ 1 mV | 4e-08 mV | 0.02575 mV (ff_cold) | yes | extracted | ac |
+| op_settle_noise | ≤ 1 mV | 1e-07 mV | 0.01223 mV (ff_cold) | yes | extracted | noise |
+| op_settle_loop | ≤ 1 mV | 4e-08 mV | 0.02574 mV (ff_cold) | yes | extracted | loop |
+| cm_gain_margin_a | ≥ 20 dB | 46.86 dB | 43.62 dB (ss_cold_rc_low) | yes | extracted | loop |
+| cm_gain_margin_b | ≥ 20 dB | 46.86 dB | 43.62 dB (ss_cold_rc_low) | yes | extracted | loop |
+| pm_hold_a | ≥ 50 deg | 99.79 deg | 95.8 deg (ss_hot) | yes | extracted | loop |
+| pm_hold_b | ≥ 50 deg | 90.26 deg | 85.27 deg (ss_cold) | yes | extracted | loop |
 | range_ron | ≤ 10 ohm |  | 1.321 ohm (ss_cold) | yes | schematic, switch alone | range_ron |
-| model_range_ratio | 5.72 to 6.32 dB | 6.027 dB | 6.027 dB (ff_cold) | yes | model against extracted | model |
-| model_err_a_db | ≤ 1 dB | 0.5912 dB | 3.066 dB (ss_cold_rc_low) | no | model against extracted | model |
-| model_err_b_db | ≤ 1 dB | 0.2011 dB | 0.7356 dB (ss_cold_rc_low) | yes | model against extracted | model |
-| model_err_a_deg | ≤ 10 deg | 2.498 deg | 5.338 deg (ss_cold_rc_low) | yes | model against extracted | model |
-| model_err_b_deg | ≤ 10 deg | 3.246 deg | 3.97 deg (ss_hot) | yes | model against extracted | model |
+| thd_a_ff_low_supply | ≤ -45 dBc |  | -47.12 dBc (ff_cold temp=85 vdd=1.62) | yes | extracted | thd |
+| model_range_ratio | 5.72 to 6.32 dB | 6.027 dB | 6.028 dB (ff_cold) | yes | model against extracted | model |
+| model_err_a_db | ≤ 1 dB | 0.8295 dB | 3.308 dB (ss_cold_rc_low) | no | model against extracted | model |
+| model_err_b_db | ≤ 1 dB | 0.1666 dB | 0.8659 dB (ss_cold_rc_low) | yes | model against extracted | model |
+| model_err_a_deg | ≤ 10 deg | 2.418 deg | 6.678 deg (ss_cold_rc_low) | yes | model against extracted | model |
+| model_err_b_deg | ≤ 10 deg | 3.269 deg | 3.945 deg (ss_hot) | yes | model against extracted | model |
 | tgc_step_tt | ≤ 0.25 dB | 0.1969 dB | 0.1969 dB (tt) | yes | extracted | tgc_gain |
 | tgc_step | ≤ 0.4 dB | 0.1969 dB | 0.1994 dB (ff_cold) | yes | extracted | tgc_gain |
 | tgc_monotonic | ≥ 0.5 dB | 0.8237 dB | 0.8212 dB (ff_cold) | yes | extracted | tgc_gain |
 | tgc_range_tt | ≥ 35 dB | 35.05 dB | 35.05 dB (tt) | yes | extracted | tgc_gain |
 | tgc_range | ≥ 35 dB | 35.05 dB | 34.9 dB (ss_hot) | no | extracted | tgc_gain |
-| tgc_bw_a | ≥ 5 MHz | 7.925 MHz | 6.042 MHz (ss_hot) | yes | extracted | tgc_gain |
-| tgc_bw_b | ≥ 4 MHz | 6.138 MHz | 4.688 MHz (ss_hot) | yes | extracted | tgc_gain |
+| tgc_bw_a | ≥ 5 MHz | 8.029 MHz | 6.09 MHz (ss_hot) | yes | extracted | tgc_gain |
+| tgc_bw_b | ≥ 4 MHz | 6.195 MHz | 4.715 MHz (ss_hot) | yes | extracted | tgc_gain |
 | pga_cm_gain_margin | ≥ 20 dB | 100 dB | 100 dB (tt) | yes | extracted | tgc_loop |
-| tgc_noise_a | ≤ 1.2 dB | 0.9024 dB | 1.109 dB (ss_cold_rc_low) | yes | extracted | tgc_noise |
-| tgc_noise_b | ≤ 0.5 dB | 0.2839 dB | 0.3416 dB (ss_cold_rc_low) | yes | extracted | tgc_noise |
-| tgc_thd | ≤ -45 dBc | -49.57 dBc | -45.68 dBc (ss_cold_rc_low) | yes | extracted | tgc_thd |
-| tgc_tone_cm | ≤ 100 mV | 2.383 mV | 11.76 mV (ss_cold_rc_low) | yes | extracted | tone |
-| tgc_tone_cm_1mhz | ≤ 300 mV | 2.058 mV | 8.275 mV (ss_cold) | yes | extracted | tone |
-| mc_pga_offset | -3 to 3 mV |  | -2.485 mV (ss_cold sample 7) | yes | extracted | mismatch |
-| tgc_jump | ≤ 50 mV | 9.582 mV | 10.46 mV (ss_hot) | yes | extracted, sequencer in Icarus | tgc_ramp |
-| tgc_settle | ≤ 0.3 us | 0.06036 us | 0.06934 us (ss_hot) | yes | extracted, sequencer in Icarus | tgc_ramp |
-| tgc_glitch | ≤ 10 mV |  | 3.757 mV (ss_cold sample 6) | yes | extracted, sequencer in Icarus | tgc_glitch |
+| tgc_noise_a | ≤ 1.2 dB | 0.9003 dB | 1.108 dB (ss_cold_rc_low) | yes | extracted | tgc_noise |
+| tgc_noise_b | ≤ 0.5 dB | 0.2832 dB | 0.3417 dB (ss_cold_rc_low) | yes | extracted | tgc_noise |
+| tgc_thd | ≤ -45 dBc | -52.68 dBc | -45.25 dBc (ss_cold_rc_low) | yes | extracted | tgc_thd |
+| tgc_tone_cm | ≤ 100 mV | 2.227 mV | 12.91 mV (ss_cold_rc_low) | yes | extracted | tone |
+| tgc_tone_cm_1mhz | ≤ 300 mV | 2.092 mV | 8.384 mV (ss_cold) | yes | extracted | tone |
+| mc_pga_offset | -3 to 3 mV |  | -2.48 mV (ss_cold sample 7) | yes | extracted | mismatch |
+| tgc_jump | ≤ 50 mV | 9.598 mV | 10.48 mV (ss_hot) | yes | extracted, sequencer in Icarus | tgc_ramp |
+| tgc_settle | ≤ 0.3 us | 0.06037 us | 0.06934 us (ss_hot) | yes | extracted, sequencer in Icarus | tgc_ramp |
+| tgc_glitch | ≤ 10 mV |  | 3.567 mV (ss_cold sample 6) | yes | extracted, sequencer in Icarus | tgc_glitch |
 | tgc_power | ≤ 2.5 mW | 2.075 mW | 2.075 mW (tt) | yes | extracted | power |
 
-The common-mode loop is stable by design. A full-scale 1 MHz tone in range A at ss_cold, which drove the first design into a rail-to-rail common-mode limit cycle, moves the output common mode by 23.9 mV at exactly 1.00 Vpp, now that the tone bench sets each drive in two passes, and the least common-mode return ratio at any 180° crossing below crossover is 43.7 dB. rx_fc's tail is cascoded, with the pair's well forward-biased to give it headroom, and the input common-mode hold takes the element's common-mode current at the summing nodes (the design notes "Common-mode loop" and "Range A distortion"). That repair cost 11% of the pair's gm, which is why range B noise rose from 91 to 105 pA/√Hz at tt (the design note "Range B input noise").
+Range A THD also holds with fast transistors below the top of the supply, at 1.62, 1.7 and 1.8 V and 0, 27 and 85 °C with low passives (row thd_a_ff_low_supply, worst −47.12 dBc at 1.62 V and 85 °C), because the four pfets of rx_out's floating-pfet loop are l = 0.17 µm (the design note "Range A distortion with fast transistors below 1.98 V").
 
-The time-gain chain keeps every locked row of the stage at the five corners with the ladder on its outputs, and meets every time-gain row at tt. Its steps at 3 MHz lie within 0.20 dB of their design steps at every corner, the PGA keeps 58.6° of differential margin and 71.7° of common-mode margin at its worst corner with no ±180° crossing below crossover, the chain adds at most 1.11 dB (range A) and 0.34 dB (range B) of noise at code 35, and the ramp with the sequencer in the run settles each step within 70 ns with a jump excursion of at most 10.5 mV. The PGA draws its bias from rx_bias through local mirrors, because on the shared lines its common-mode signal took the stage's common-mode margin down to 6.3 dB (the design note "Programmable-gain amplifier").
+The common-mode loop is stable by design. A full-scale 1 MHz tone in range A at ss_cold, which drove the first design into a rail-to-rail common-mode limit cycle, moves the output common mode by 23.8 mV at exactly 1.00 Vpp, now that the tone bench sets each drive in two passes, and the least common-mode return ratio at any 180° crossing below crossover is 43.6 dB. rx_fc's tail is cascoded, with the pair's well forward-biased to give it headroom, and the input common-mode hold takes the element's common-mode current at the summing nodes (the design notes "Common-mode loop" and "Range A distortion"). That repair cost 11% of the pair's gm, which is why range B noise rose from 91 to 105 pA/√Hz at tt (the design note "Range B input noise").
+
+The time-gain chain keeps every locked row of the stage at the five corners with the ladder on its outputs, and meets every time-gain row at tt. Its steps at 3 MHz lie within 0.20 dB of their design steps at every corner, the PGA keeps 58.5° of differential margin and 71.7° of common-mode margin at its worst corner with no ±180° crossing below crossover, the chain adds at most 1.11 dB (range A) and 0.34 dB (range B) of noise at code 35, and the ramp with the sequencer in the run settles each step within 70 ns with a jump excursion of at most 10.5 mV. The PGA draws its bias from rx_bias through local mirrors, because on the shared lines its common-mode signal took the stage's common-mode margin down to 6.3 dB (the design note "Programmable-gain amplifier").
 
 The four planted faults, the range switch's gate drives swapped (caught by echo_tt and by model_range_ratio), the CMFB error amplifier's inputs swapped (startup), a pair finger on the wrong drain in rx_fc (lvs of signoff/rx_fc.toml) and the sequencer's make-before-break overlap removed (tgc_seq_failures, 708 failed checks), are [[fault]] entries of the configurations.
 
@@ -114,7 +117,7 @@ rx_fc (24803 µm²) and rx_out (55118 µm²) pass `signoff run signoff/rx_fc.tom
 
 Every target that simulates draws and extracts the layouts first, so each works on a fresh clone. The long records use runs that are already in build/ when they are there, so after a design change the run folders named in the Makefile are removed first.
 
-The project needs `signoff` (the sign-off command, with `signoff help`), ngspice 45, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, Icarus Verilog 13 for the model and the sequencer (ngspice's d_cosim loads the runtime of that version, so the module is compiled by its iverilog), a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and Python 3 with venv. The Makefile installs numpy, pytest and matplotlib from PyPI into build/venv. `.ci/run` checks for these, prints signoff/pending and calls `make test`. `.ci/run` prints its time on its last line. With the drawn blocks simulated from their merged extraction (56 devices in place of 2,340 fingers), `signoff run signoff/sahel_echo.toml` took 327 s on 8 cores (2026-12-25), against 38 minutes for the spec check and 19 for the faults, and 61 minutes for the whole CI run, before.
+The project needs `signoff` (the sign-off command, with `signoff help`), ngspice 45, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, Icarus Verilog 13 for the model and the sequencer (ngspice's d_cosim loads the runtime of that version, so the module is compiled by its iverilog), a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and Python 3 with venv. The Makefile installs numpy, pytest and matplotlib from PyPI into build/venv. `.ci/run` checks for these, prints signoff/pending and calls `make test`. `.ci/run` prints its time on its last line. With the drawn blocks simulated from their merged extraction (56 devices in place of 2,340 fingers), `signoff run signoff/sahel_echo.toml` took 550 s on 8 cores (2026-12-26, with range A THD at nine crossings of fast transistors and low supply), against 38 minutes for the spec check and 19 for the faults, and 61 minutes for the whole CI run, before.
 
 While designing, one bench at one corner runs with `signoff sim signoff/sahel_echo.toml BENCH --corner tt` (add `--schematic` to simulate the drawn blocks from their schematics), and all five corners of one bench with `signoff sim signoff/sahel_echo.toml BENCH`. `signoff extract signoff/rx_fc.toml rx_fc` extracts one drawn block and matches it in seconds.
 
@@ -182,4 +185,4 @@ Settling is counted when both outputs stay within 10 mV of their final values. A
 
 ## Open items
 
-signoff/pending lists what is not met yet, each with its reason and best figure: the model's range A error at ss_cold_rc_low (3.07 dB against 1 dB, at the top of its band), the time-gain range at ss_hot, ss_cold and ss_cold_rc_low (34.90 to 34.92 dB against 35 dB), the range B noise and bandwidth stretch rows, the idle power at ff_cold (29.4 mW against the 25 mW goal), the res_high_po voltage coefficient that the kit leaves out, rx_range, rx_cmfb, rx_bias, rx_cmhold, rx_atten and rx_pga, which are not drawn yet, and the sequencer's OpenROAD flow. The real-number model does not hold the time-gain chain yet. The model's THD record is 8 dB better than the transistors at 1.0 Vpp, because it holds the output stage's distortion and not the input pair's (the design note "Real-number model of the channel"). ngspice reaches the operating point only through its transient fallback in some benches at the slow corners, which signoff notes; the op_settle rows hold each small-signal bench's operating point within 1 mV of the settled transient (the design note "Operating point convergence"). Design failures and their fixes are kept in doc/notes/.
+signoff/pending lists what is not met yet, each with its reason and best figure: the model's range A error at ss_cold_rc_low (3.31 dB against 1 dB, at the top of its band), the time-gain range at ss_hot, ss_cold and ss_cold_rc_low (34.90 to 34.92 dB against 35 dB), the range B noise and bandwidth stretch rows, the idle power at ff_cold (25.6 mW against the 25 mW goal), the res_high_po voltage coefficient that the kit leaves out, rx_range, rx_cmfb, rx_bias, rx_cmhold, rx_atten and rx_pga, which are not drawn yet, and the sequencer's OpenROAD flow. The real-number model does not hold the time-gain chain yet. The model's THD record is 22 dB better than the transistors at 1.0 Vpp, because it holds the output stage's distortion and not the input pair's (the design note "Real-number model of the channel"). ngspice reaches the operating point only through its transient fallback in some benches at the slow corners, which signoff notes; the op_settle rows hold each small-signal bench's operating point within 1 mV of the settled transient (the design note "Operating point convergence"). Design failures and their fixes are kept in doc/notes/.

@@ -22,15 +22,15 @@ The loop bench reads each common-mode loop where its feedback starts, with the o
 
 ## Figures
 
-Every figure here is from the run `signoff run signoff/sahel_echo.toml` of 2026-12-25 (loop and tone benches), with rx_fc and rx_out extracted by the merged extraction and the other blocks schematic.
+Every figure here is from the run `signoff run signoff/sahel_echo.toml` of 2026-12-26 (loop and tone benches), with rx_fc and rx_out extracted by the merged extraction and the other blocks schematic.
 
 | Corner | cm_gm_a / cm_gm_b (dB) | Phase at 1 kHz, A / B (°) | pm_cm_a / pm_cm_b (°) | pm_hold_a / pm_hold_b (°) | tone_cm (mV) | tone_cm_1mhz (mV) | Supply (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 47.0 / 47.0 | −178.2 / −178.1 | 72.7 / 73.1 | 99.7 / 90.3 | 14.3 | 13.4 | 10.10 |
-| ss_cold | 43.9 / 43.9 | −176.7 / −176.7 | 72.7 / 73.3 | 96.5 / 85.3 | 32.9 | 26.6 | 7.65 |
-| ss_hot | 48.7 / 48.7 | −176.9 / −176.8 | 74.8 / 75.3 | 95.8 / 91.1 | 21.4 | 19.4 | 9.32 |
-| ff_cold | 46.1 / 46.1 | −179.1 / −179.1 | 71.9 / 72.4 | 103.0 / 98.8 | 16.3 | 13.6 | 13.65 |
-| ss_cold_rc_low | 43.7 / 43.7 | −177.7 / −177.6 | 68.0 / 67.5 | 102.0 / 88.9 | 32.1 | 27.6 | 7.72 |
+| tt | 46.9 / 46.9 | −178.2 / −178.2 | 71.6 / 72.0 | 99.8 / 90.3 | 15.6 | 14.6 | 10.90 |
+| ss_cold | 43.9 / 43.9 | −176.7 / −176.7 | 72.1 / 72.5 | 96.5 / 85.3 | 31.2 | 23.8 | 8.63 |
+| ss_hot | 48.6 / 48.6 | −176.9 / −176.9 | 74.0 / 74.4 | 95.8 / 91.1 | 19.6 | 16.6 | 10.30 |
+| ff_cold | 46.1 / 46.1 | −179.1 / −179.1 | 71.0 / 71.3 | 103.1 / 98.9 | 18.2 | 16.7 | 12.96 |
+| ss_cold_rc_low | 43.6 / 43.6 | −177.7 / −177.7 | 67.2 / 66.7 | 102.1 / 88.9 | 34.4 | 32.8 | 8.69 |
 
 The return ratio starts near 180° at every corner, so the pair's path is still above one at low frequency, and the only crossing below crossover is the one at 1 kHz, where |T| is the rx_cmfb path's advantage over A. That advantage is the same in both ranges. Before the hold, with the tail cascode alone, the least crossing gain was 21.0 dB (range A, ss_cold_rc_low) and 24.5 dB (range B, ss_cold), at crossings between 0.28 and 0.51 MHz, and tone_cm_1mhz was 51.5 mV at its worst (same benches, extracted).
 

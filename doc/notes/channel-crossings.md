@@ -42,3 +42,7 @@ The two crossings with low passives at 85 °C were run again with rx_fc and rx_o
 | thd_a (≤ −45 dBc) | −44.9 dBc | −45.6 dBc |
 
 thd_a misses by 0.08 dB at ss, 1.62 V, 85 °C with low passives. The cause is the one found at ss_cold_rc_low: low Rf and Cr let the summing nodes' common mode swing most, and the common-mode loop carries that swing onto op and on, where the output stage mixes it into a second harmonic. The 3.0 k lag leg would give about 1.3 dB more there (as at ss_cold_rc_low, −47.1 against −45.8 dBc) but leaves pm_cm_a at 43.8° at ss_cold_rc_low, so the two rows cannot both be met by the lag leg alone (the design note "Common-mode loop on the extracted core"). The miss stands in signoff/pending as crossing_thd_hot_rc_low. The crossings at 1.98 V were not run extracted.
+
+## Fast transistors below 1.98 V
+
+The crossings above ran fast transistors below 1.98 V only at 85 °C. At 0 and 27 °C range A THD missed −45 dBc with the l = 0.16 um loop pfets of rx_out (−42.93 dBc at 1.62 V and 0 °C, extracted), which the design note "Range A distortion with fast transistors below 1.98 V" describes. The row thd_a_ff_low_supply now runs the thd bench in CI at ff_cold's process and passives with 1.62, 1.7 and 1.8 V and 0, 27 and 85 °C. The other benches were not run at those crossings.

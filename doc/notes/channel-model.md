@@ -2,7 +2,7 @@
 
 model/rx_channel.sv is the channel for chip-level simulation in Icarus (`iverilog -g2012`). It is the differential mode of the channel drawn as one inverting transimpedance stage: the element current enters the summing node, on which sit the element (its Butterworth-van Dyke branches as in benches/cmut.spice) and a further shunt capacitance, and the amplifier output is fed back through Rf ∥ Cr. The amplifier is a two-pole gain with one zero, A(s) = A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)) with p1 = 2π·GBP/A0. Its output is split into the two sides, each passed through g(u) = u + k2·u² + k3·u³ and limited to the output range, so k2 shows in the output common mode and k3 in the differential output. Noise is an input voltage en at the amplifier input, a white current in at the summing node (it holds 4kT/Rf), and the thermal noise of both elements' motional resistors, each from a seeded Gaussian generator. A range change moves the feedback network, the shunt capacitance and the amplifier's parameters from one range's values to the other's with the range-change time constant. scripts/model.py writes the parameters as an include file, runs Icarus and reads the record. The model's integration is a fourth-order Runge-Kutta step of 250 ps, whose |Zt| agrees with the frequency-domain expression within 0.001 dB at 3 MHz (tests/test_model.py).
 
-The figures of the present design, with rx_cmhold and the tail cascode in rx_fc, come from the model bench of `signoff run signoff/sahel_echo.toml` of 2026-12-25 and are in the datasheet ("The real-number model"): range A at ss_cold_rc_low misses model_err_a_db by 3.26 dB against 1 dB, and the other corners are within 0.9 dB and 6°. The sections below were measured on the design before the hold and the cascode.
+The figures of the present design, with rx_cmhold, the tail cascode in rx_fc and the l = 0.17 um loop pfets in rx_out, come from the model bench of `signoff run signoff/sahel_echo.toml` of 2026-12-26 and are in the datasheet ("The real-number model"): range A at ss_cold_rc_low misses model_err_a_db by 3.31 dB against 1 dB, and the other corners are within 0.9 dB and 4°. The sections below were measured on the design before the hold and the cascode.
 
 ## Parameters from block simulations
 
@@ -18,7 +18,7 @@ en and in are solved from the .noise densities at 300 kHz and 10 MHz. The closed
 
 ## The amplifier's parameters
 
-A0, GBP, p2 and z come from the loaded gain of benches/model_channel.sp alone. The deck instantiates rx_channel_open with the bench's element, dummy element, 5 pF output loads and bias sources, and joins each pair gate to its summing node through a 0 V source (vgp from inp to gp, vgn from inn to gn), so the operating point is the closed channel's. For the gain, the two sources carry +0.5 V and −0.5 V of ac, so the pair sees 1 V differential, while 1 F from inp and from inn to ground holds both summing nodes at ac ground. The outputs then drive the range network Rf ∥ Cr into ac ground, the rx_cmfb sense, the 5 pF loads and the wire estimates, and the common-mode loop stays closed. The elements sit on the held summing nodes and load nothing. The gain is vod / (v(gp) − v(gn)) from 1 kHz to 1 GHz at 20 points a decade in each range, and the gate current i(vgn) − i(vgp) gives the pair's capacitance at 1 MHz, which is added to the summing-node shunt. For the closed-loop run the 1 F capacitors go back to 1 fF and the ac drive moves to the current source at inp.
+A0, GBP, p2 and z come from the loaded gain of benches/model_channel.sp alone. The deck instantiates rx_channel_open with the bench's element, dummy element, 5 pF output loads and bias sources, and joins each pair gate to its summing node through a 0 V source (vgp from inp to gp, vgn from inn to gn), so the operating point is the closed channel's. For the gain, the two sources carry +0.5 V and −0.5 V of ac, so the pair sees 1 V differential, while each summing node is held at ac ground by a source at its own operating point behind 1 mΩ. The deck reads that operating point from an `op` of the closed channel first, so the hold carries no dc current. The outputs then drive the range network Rf ∥ Cr into ac ground, the rx_cmfb sense, the 5 pF loads and the wire estimates, and the common-mode loop stays closed. The elements sit on the held summing nodes and load nothing. The gain is vod / (v(gp) − v(gn)) from 1 kHz to 1 GHz at 20 points a decade in each range, and the gate current i(vgn) − i(vgp) gives the pair's capacitance at 1 MHz, which is added to the summing-node shunt. For the closed-loop run the holds open to 1 PΩ and the ac drive moves to the current source at inp.
 
 The loaded gain is not a two-pole response. Between 1 and 10 MHz its phase stays at −80° to −84° while |A|·f rises from 79 to 97 MHz at tt on the schematic, a lead whose likely source is the zero of the Miller branches' nulling resistors (not isolated by a run), and above 20 MHz it has the output stage's poles, whose phase passes −180° near 100 MHz. A two-pole fit cannot hold the lead, and a two-pole fit over 1 kHz to 100 MHz put 13° to 17° more lag than the transistors have near the loop's crossover at tt, so the model's closed loop peaked about 2 dB above the transistors' near the bandwidth. The fit therefore has a zero, and it stops at 30 MHz, about three times the differential loop's crossover, because the output stage's poles above it are not held by one pole and one zero. The fit's own worst error over that band is printed (fit_a_worst_db, fit_b_worst_db and their phases) and is 1.1 to 2.3 dB and 3° to 41° over the five corners on the schematic, each at 22 to 28 MHz, where the output poles start.
 

@@ -14,17 +14,17 @@ ncasc on vbnc as before and lose about 5 %.
 
 | Corner | Source (uA) | Sink (uA) | Source unit Vds (mV) | Source unit Vdsat (mV) | iq_side_ma |
 |---|---|---|---|---|---|
-| tt | 191.4 | 190.2 | 264 | 76 | 3.196 |
-| ss_cold | 184.0 | 190.8 | 242 | 71 | 2.179 |
-| ss_hot | 193.6 | 192.8 | 289 | 86 | 2.840 |
-| ff_cold | 192.0 | 187.8 | 253 | 71 | 4.819 |
-| ss_cold_rc_low | 184.0 | 187.1 | 242 | 71 | 2.214 |
+| tt | 191.4 | 190.2 | 264 | 76 | 3.021 |
+| ss_cold | 184.0 | 190.8 | 242 | 71 | 2.153 |
+| ss_hot | 193.6 | 192.8 | 290 | 86 | 2.753 |
+| ff_cold | 192.0 | 187.8 | 253 | 71 | 3.859 |
+| ss_cold_rc_low | 184.0 | 187.1 | 242 | 71 | 2.187 |
 
 The figures are per side and come from `signoff run signoff/rx_out.toml` on the extracted layout (iq
 bench, op and on held where no current flows into the outputs). The bench reads the branch currents from
 its own copies of one source and one sink, biased at the gate and drain voltages of the drawn ones.
 Source and sink agree within 3.6 % at every corner, and the source units keep more than three times
-their saturation voltage. The quiescent current also reflects the l = 0.16 um floating-pfet loop
+their saturation voltage. The quiescent current also reflects the l = 0.17 um floating-pfet loop
 described in the note on the quiescent current spread.
 
 ## History

@@ -17,10 +17,10 @@ bottom.
 | 1, output nfets | nout, 146 fingers of 27.395 um | nrep_out, 2 of 17 um |
 | 2, control sinks | ncasc, 2 of 25 um at the outer end | nsink, two groups of 8 fingers of 25 um with sink_p and sink_n interleaved, nrep_sink and nrep_casc between them on one diffusion |
 | 3, floating nfets | nfloat, 14 of 25.715 um | nrep_float, 2 of 20 um |
-| 4, floating pfets | pfloat, 131 of 27.48 um at l = 0.16 um, in a well on op or on | prep_float, 37 of 27.025 um at l = 0.16 um, in a well on replica_p |
+| 4, floating pfets | pfloat, 131 of 27.48 um at l = 0.17 um, in a well on op or on | prep_float, 37 of 27.025 um at l = 0.17 um, in a well on replica_p |
 | 5, control sources | pcasc, 59 of 27.12 um, then prep_casc (3 of 26.665 um) and prep_top (1 of 26.665 um at l = 5 um) at the outer end | psource, 60 fingers of 27.465 um with source_p and source_n interleaved in pairs |
-| 6, output pfets | pout, 146 of 27.395 um at l = 0.16 um | prep_source, 3 of 26.665 um |
-| 7, output pfets | pout, 146 of 27.395 um at l = 0.16 um | prep_out, 6 of 26.665 um at l = 0.16 um |
+| 6, output pfets | pout, 146 of 27.395 um at l = 0.17 um | prep_source, 3 of 26.665 um |
+| 7, output pfets | pout, 146 of 27.395 um at l = 0.17 um | prep_out, 6 of 26.665 um at l = 0.17 um |
 
 The outp half is drawn on the left, and the outn half is its mirror image about the vertical axis with the
 nets renamed. The replicas and the shared sink and source rows sit on the axis. A comparison of the GDS with
@@ -81,11 +81,11 @@ one source and one sink (their sizes are held to the cell by a test).
 
 | Corner | iq_side_ma, extracted | iq_side_ma, schematic | v_op (V) | Control difference into op (uA) |
 |---|---|---|---|---|
-| tt | 3.196 | 3.197 | 1.121 | -1.2 |
-| ss_cold | 2.179 | 2.186 | 0.820 | 6.6 |
-| ss_hot | 2.840 | 2.846 | 1.003 | -1.0 |
-| ff_cold | 4.819 | 4.810 | 1.319 | -4.0 |
-| ss_cold_rc_low | 2.214 | 2.221 | 0.819 | 2.9 |
+| tt | 3.021 | 3.021 | 1.078 | -1.2 |
+| ss_cold | 2.153 | 2.160 | 0.793 | 6.6 |
+| ss_hot | 2.753 | 2.760 | 0.967 | -1.0 |
+| ff_cold | 3.859 | 3.851 | 1.264 | -4.1 |
+| ss_cold_rc_low | 2.187 | 2.194 | 0.792 | 2.9 |
 
 The extracted figures come from `signoff run signoff/rx_out.toml`, and the schematic figures from `signoff sim`
 of the iq bench. The last two columns are from the extracted runs, and a positive difference means that the

@@ -1,5 +1,15 @@
 # rx_out quiescent current spread
 
+The four pfets of the floating-pfet loop (the output pfets, the floating pfets and their two replicas) are
+l = 0.17 um, and the floating nfets and their replica are l = 1 um. The floating nfet carries most of the
+control current, so the accurate nfet loop sets most of the quiescent current. Per side it is 2.15 mA at
+ss_cold, 3.02 mA at tt, 2.75 mA at ss_hot, 3.86 mA at ff_cold and 2.19 mA at ss_cold_rc_low (iq bench of
+`signoff run signoff/rx_out.toml`, extracted). At ff it still rises with the supply, from 2.71 mA at 1.62 V
+to 3.85 mA at 1.98 V (schematic), because the output and floating pfets work at drain voltages that follow
+vdd while their diode replicas do not.
+
+## History
+
 The first cut split the control current about evenly between the floating pfet and the floating nfet,
 with every floating and replica device at l = 0.15 um. The quiescent current per side was 2.67 mA at tt,
 1.07 mA at ss_cold and 8.1 mA at ff_cold.
@@ -22,7 +32,7 @@ ss_cold. With a 3 MHz current drive into op giving 0.25 V peak on outp, the open
 -32 dBc per side at tt, ss_cold and ss_hot, and it cancels in the differential output. HD3 is -41 dBc or
 lower. A larger pfet share would raise the coupling but widen the spread of the quiescent current again.
 
-## Later change
+### Later change
 
 In the whole channel the weak coupling from op to gn_p left the output pfet to do nearly all of the
 sinking at ss_cold, and range A THD there was -35.9 dBc. The floating pfet was widened from 600 to
@@ -32,7 +42,7 @@ ff_cold (startup bench, preset case, schematic).
 rx_out draws 7.10 mA at tt against the 5.4 mA of the budget (power bench), because the wider floating
 pfet raises the quiescent current. The channel stays at 16.2 mW against the 28 mW limit.
 
-## Supply dependence and the l = 0.16 um loop
+### Supply dependence and the l = 0.16 um loop
 
 With the 3600 um floating pfet, the quiescent current rose from 2.2 mA per side at ss_cold to 8.9 mA at
 ff_cold, and the channel drew 37 mW at idle at ff_cold. In the iq bench the supply alone moves it at the
@@ -64,5 +74,6 @@ Widening prep_out lowers the pfet loop's product at every corner, and range A di
 is cut by a third. A longer channel takes the supply dependence out instead. At l = 0.18 um, however,
 vbabp fell to 0.10 V at ss_cold, where nrep_sink leaves saturation, and the floating pair kept 0.13 V.
 At l = 0.16 um vbabp is 0.19 V and the floating pair keeps 0.19 V at ss_cold (schematic, probe of the iq
-bench). prep_out, prep_float, the output pfets and the floating pfets are now l = 0.16 um, with the same
-widths and finger counts.
+bench). prep_out, prep_float, the output pfets and the floating pfets were made l = 0.16 um, with the same
+widths and finger counts, and later l = 0.17 um (the design note "Range A distortion with fast transistors
+below 1.98 V").

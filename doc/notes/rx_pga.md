@@ -33,22 +33,22 @@ The input common mode follows the output common mode through the strings, and a 
 
 ## Figures
 
-The figures below come from `signoff run signoff/sahel_echo.toml` of 2026-12-25 (the time-gain benches), with rx_fc and rx_out extracted and rx_atten and rx_pga as schematics in the channel.
+The figures below come from `signoff run signoff/sahel_echo.toml` of 2026-12-26 (the time-gain benches), with rx_fc and rx_out extracted and rx_atten and rx_pga as schematics in the channel.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ss_cold_rc_low | Bench |
 |---|---|---|---|---|---|---|---|
-| Differential margin, worst of codes 24 to 30 and 35, ° | ≥ 50 | 69.5 | 76.4 | 73.4 | 65.3 | 58.6 | tgc_loop |
+| Differential margin, worst of codes 24 to 30 and 35, ° | ≥ 50 | 69.5 | 76.4 | 73.4 | 65.3 | 58.5 | tgc_loop |
 | Crossover at code 24, MHz | | 25.6 | 24.6 | 21.0 | 29.4 | 27.4 | tgc_loop |
-| Common-mode margin, codes 24 and 35, ° | ≥ 50 | 78.9 | 79.9 | 82.4 | 75.9 | 71.7 | tgc_loop |
+| Common-mode margin, codes 24 and 35, ° | ≥ 50 | 78.9 | 79.9 | 82.4 | 75.8 | 71.7 | tgc_loop |
 | Common-mode ±180° crossing below crossover | ≥ 20 dB | none | none | none | none | none | tgc_loop |
 | Worst step against its design step at 3 MHz, dB | ≤ 0.25 tt, ≤ 0.4 | 0.197 | 0.166 | 0.177 | 0.199 | 0.181 | tgc_gain |
 | Range, code 0 to 35 at 3 MHz, dB | ≥ 35 | 35.05 | 34.92 | 34.90 | 35.07 | 34.91 | tgc_gain |
 | Gain at code 17 after the stage, dB | | +0.02 | +0.09 | +0.05 | −0.07 | +0.08 | tgc_gain |
-| Chain bandwidth, range A / B, MHz | ≥ 5 / ≥ 4 | 7.93 / 6.14 | 6.46 / 5.04 | 6.04 / 4.69 | 9.95 / 7.65 | 11.37 / 8.37 | tgc_gain |
-| Chain noise over the stage's, range A / B, dB | ≤ 1.2 / ≤ 0.5 | 0.90 / 0.28 | 0.91 / 0.31 | 0.78 / 0.26 | 1.06 / 0.32 | 1.11 / 0.34 | tgc_noise |
-| THD at code 17 / 30 / 35, dBc | ≤ −45 | −49.6 / −66.9 / −71.0 | −48.4 / −61.6 / −67.8 | −51.9 / −63.7 / −67.2 | −47.1 / −69.6 / −74.3 | −45.7 / −57.6 / −63.2 | tgc_thd |
+| Chain bandwidth, range A / B, MHz | ≥ 5 / ≥ 4 | 8.03 / 6.19 | 6.50 / 5.07 | 6.09 / 4.72 | 10.16 / 7.74 | 11.50 / 8.44 | tgc_gain |
+| Chain noise over the stage's, range A / B, dB | ≤ 1.2 / ≤ 0.5 | 0.90 / 0.28 | 0.91 / 0.31 | 0.78 / 0.26 | 1.05 / 0.32 | 1.11 / 0.34 | tgc_noise |
+| THD at code 17 / 30 / 35, dBc | ≤ −45 | −52.7 / −64.8 / −69.3 | −46.9 / −61.2 / −67.5 | −51.9 / −62.7 / −66.5 | −47.5 / −68.0 / −72.3 | −45.2 / −57.2 / −62.9 | tgc_thd |
 
-The input offset at codes 29 and 30 lies between −2.49 and +2.25 mV over the 30 samples at ss_cold (mismatch bench, limit 3 mV), and the largest pedestal across codes 28 to 31 on 10 samples there is 3.76 mV (tgc_glitch, limit 10 mV). rx_pga draws 1.15 mA at tt, 2.08 mW with rx_atten (power bench, limit 2.5 mW). THD at code 17 is the stage's own range A distortion at full scale, which the chain passes at unity gain.
+The input offset at codes 29 and 30 lies between −2.48 and +2.25 mV over the 30 samples at ss_cold (mismatch bench, limit 3 mV), and the largest pedestal across codes 28 to 31 on 10 samples there is 3.57 mV (tgc_glitch, limit 10 mV). rx_pga draws 1.15 mA at tt, 2.08 mW with rx_atten (power bench, limit 2.5 mW). THD at code 17 is the stage's own range A distortion at full scale, which the chain passes at unity gain.
 
 The block was first designed alone in scratch decks that are not kept (2 R or 2.7 R bench sources with 100 fF on each summing node). There it gave a GBP of 171 MHz at tt and 138 MHz at ss_hot, 47.5 to 53.1 dB of open-loop gain at tap 5, and an amplifier input noise of 5.3 to 6.5 nV/√Hz at 3 MHz. Its tail kept 0.12 V at ss_cold and 0.10 V at ss_cold_rc_low.
 
