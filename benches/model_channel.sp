@@ -24,7 +24,8 @@ vgn gn inn dc 0 ac 0
 
 * the summing nodes held at ac ground while the gates are driven, for the amplifier's loaded gain
 * each node is grounded through a source at its own operating point, behind a resistor that opens for the
-* closed loop. a 1 F capacitor in their place let the transient fallback leave inp near 0 V.
+* closed loop. a capacitor cannot serve: where ngspice falls back to a transient operating point, a large
+* one stays uncharged and leaves inp near 0 V.
 vgroundp groundp 0 dc 0.7
 vgroundn groundn 0 dc 0.7
 rgroundp inp groundp 1e15

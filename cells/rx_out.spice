@@ -7,13 +7,13 @@
 .param cc_w=44 cc_l=44 rz_w=5.73 rz_l=52.9
 
 * floating pfet gate bias
-* the pfet replicas run below the density of the devices they copy, which offsets the drain-induced
+* the output pfet's replica runs below the density of the output pfet, which offsets the drain-induced
 * threshold shift of the output pfet at tt. both pfets sit in their own wells tied to source to
 * keep vbabp above the sink knee at ss_cold.
-* the four pfets of this loop are l=0.17. at l=0.16 the drain-induced threshold shift of the fast corner
-* made the output pfet's current follow the output voltage and the quiescent current follow vdd, and
-* range a thd was -43 dbc at ff and 1.62 v. l=0.17 leaves vbabp 0.15 v at ss_cold, 60 mv above the
-* sink's saturation voltage, where l=0.18 left 0.10 v.
+* the four pfets of this loop are l=0.17. shorter ones at the fast corner carry a current that follows
+* their drain voltage, so the output pfet's follows the output and the quiescent current follows vdd.
+* l=0.17 leaves vbabp 0.15 v at ss_cold, 60 mv above the sink's saturation voltage.
+* l=0.18 would leave 0.10 v.
 xprep_out replica_p replica_p vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.17 nf=6 ad=23.1986 as=30.9314 pd=161.73 ps=215.64
 xprep_float vbabp vbabp replica_p replica_p sky130_fd_pr__pfet_01v8 w=1000 l=0.17 nf=37 ad=148.908 as=148.908 pd=1037.97 ps=1037.97
 xnrep_sink vbabp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
