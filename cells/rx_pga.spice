@@ -80,7 +80,8 @@ xmdb cmg cmg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=2 ad=5.8 as=5.8 pd=21
 
 * feedback capacitor, about 0.26 pF from each output to its summing node, bottom plate on the output
 * the ladder's switches put about 2 pF on each summing node, which with the 2 R to 3 R source and the
-* string made a pole near the loop's crossover and left 48 degrees at leg 1 (tgc_loop, tt)
+* string makes a pole near the loop's crossover; without the capacitor the loop reads 40 degrees at
+* code 0 (tgc_loop, tt)
 xclp sump tgc_outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcln sumn tgc_outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 

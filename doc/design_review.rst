@@ -426,3 +426,9 @@ Review of the plan for the common-mode and drawing issues
      - serious
      - Loop pfets at l = 0.17 um.
      - thd bench, fast, 1.62 to 1.8 V (row thd_a_ff_low_supply).
+   * - 46
+     - A series probe alone at codes 24 to 30 and 35 read the PGA differential margin 5 degrees high,
+       missing code 0.
+     - moderate
+     - Double injection at every tap-0 code and code 35.
+     - tgc_loop, five corners (row pga_pm_dm).

@@ -17,7 +17,7 @@ from measure import (MeasureError, bandwidth, crossing_gains, loop_margin, middl
 CODES = range(36)
 COARSE_DB = 20 * math.log10(2)
 GAIN_REFERENCE = 10e3
-DM_CODES = (24, 25, 26, 27, 28, 29, 30, 35)
+DM_CODES = (0, 6, 12, 18, 24, 30, 35)
 CM_CODES = (24, 35)
 THD_CODES = (17, 30, 35)
 THD_FREQUENCY = 3e6
@@ -98,12 +98,20 @@ def gain(folder):
     figure("range_db", min(ranges))
 
 
+def double_injection(folder, mode, code):
+    """Frequencies and return ratio of one loop from its voltage and current injection files."""
+    voltage = read_wrdata(os.path.join(folder, f"tgc_loop_{mode}v_{code}.txt"), ["vx", "vy"])
+    current = read_wrdata(os.path.join(folder, f"tgc_loop_{mode}i_{code}.txt"), ["ix", "iy"])
+    if not np.array_equal(voltage["frequency"], current["frequency"]):
+        raise MeasureError(f"{mode} loop, code {code}: the two injections have different frequencies")
+    return voltage["frequency"], middlebrook(-voltage["vy"] / voltage["vx"], -current["iy"] / current["ix"])
+
+
 def loop(folder):
     margins = []
     for code in DM_CODES:
-        data = read_wrdata(os.path.join(folder, f"tgc_loop_dm_{code}.txt"), ["xp", "xn", "yp", "yn"])
-        loop_gain = -(data["yp"] - data["yn"]) / (data["xp"] - data["xn"])
-        crossing, margin = loop_margin(data["frequency"], loop_gain)
+        frequency, loop_gain = double_injection(folder, "dm", code)
+        crossing, margin = loop_margin(frequency, loop_gain)
         figure(f"pga_pm_dm_{code}_deg", margin)
         figure(f"pga_fc_dm_{code}_mhz", crossing / 1e6)
         margins.append(margin)
@@ -111,12 +119,7 @@ def loop(folder):
 
     margins, gains = [], []
     for code in CM_CODES:
-        voltage = read_wrdata(os.path.join(folder, f"tgc_loop_cmv_{code}.txt"), ["vx", "vy"])
-        current = read_wrdata(os.path.join(folder, f"tgc_loop_cmi_{code}.txt"), ["ix", "iy"])
-        if not np.array_equal(voltage["frequency"], current["frequency"]):
-            raise MeasureError(f"code {code}: the two injections have different frequencies")
-        frequency = voltage["frequency"]
-        loop_gain = middlebrook(-voltage["vy"] / voltage["vx"], -current["iy"] / current["ix"])
+        frequency, loop_gain = double_injection(folder, "cm", code)
 
         # the pga's own common-mode path through its strings may make the return ratio negative at low frequency
         crossing, margin = loop_margin(frequency, loop_gain, positive_at_low=False)

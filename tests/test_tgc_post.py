@@ -10,7 +10,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 SCRIPT = os.path.join(ROOT, "scripts", "tgc_post.py")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, loop_margin, read_wrdata  # noqa: E402
 from tgc_post import CM_CODES, DM_CODES, design_gain_db, steps  # noqa: E402
 
 
@@ -121,45 +121,50 @@ def two_pole(frequency, gain=1000.0, first=1e4, second=1e7):
     return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
 
 
-def write_loop_run(folder, dm_second=None, cm_gain=1000.0, ratio=0.1):
+def write_injections(folder, mode, code, loop, ratio):
+    """The two injections of a loop T at a break with source over load impedance ratio, as Middlebrook relates them."""
+    frequency = np.logspace(3, 9, 241)
+    voltage = (loop + 1) * (1 + ratio) - 1
+    current = (loop + 1) * (1 + 1 / ratio) - 1
+    ones = 1 + 0j * frequency
+    write_wrdata(os.path.join(folder, f"tgc_loop_{mode}v_{code}.txt"), {"frequency": frequency, "vx": ones, "vy": -voltage})
+    write_wrdata(os.path.join(folder, f"tgc_loop_{mode}i_{code}.txt"), {"frequency": frequency, "ix": ones, "iy": -current})
+
+
+def write_loop_run(folder, dm_second=None, cm_gain=1000.0, ratio=0.5):
     frequency = np.logspace(3, 9, 241)
     dm_second = dm_second or {}
     for code in DM_CODES:
-        loop = two_pole(frequency, second=dm_second.get(code, 1e7))
-        # gates driven by +-0.5, the summing nodes answer with -T times that
-        write_wrdata(os.path.join(folder, f"tgc_loop_dm_{code}.txt"),
-                     {"frequency": frequency, "xp": 0.5 + 0j * frequency, "xn": -0.5 + 0j * frequency,
-                      "yp": -0.5 * loop, "yn": 0.5 * loop})
+        write_injections(folder, "dm", code, two_pole(frequency, second=dm_second.get(code, 3e7)), ratio)
     for code in CM_CODES:
-        loop = two_pole(frequency, gain=cm_gain)
-        # the two injections of a point with source over load impedance ratio, as Middlebrook relates them
-        voltage = (loop + 1) * (1 + ratio) - 1
-        current = (loop + 1) * (1 + 1 / ratio) - 1
-        ones = 1 + 0j * frequency
-        write_wrdata(os.path.join(folder, f"tgc_loop_cmv_{code}.txt"), {"frequency": frequency, "vx": ones, "vy": -voltage})
-        write_wrdata(os.path.join(folder, f"tgc_loop_cmi_{code}.txt"), {"frequency": frequency, "ix": ones, "iy": -current})
+        write_injections(folder, "cm", code, two_pole(frequency, gain=cm_gain), ratio)
 
 
 def test_loop_reader_known_margins_and_worst_in_both_orders(tmp_path):
-    # a pole at the crossover's 1/0.786 leaves 51.8 degrees, one at 3 times the integrator's crossover 71.6
-    for low, high in ((24, 35), (35, 24)):
-        write_loop_run(tmp_path, dm_second={low: 1e7, high: 3e7})
+    # behind an integrator that crosses at 10 MHz, a second pole at 10 MHz leaves 51.9 degrees, one at
+    # 15 MHz 60.1 degrees and one at 30 MHz, where the other codes have it, 72.4 degrees
+    for low, other in ((0, 35), (35, 0)):
+        write_loop_run(tmp_path, dm_second={low: 1e7, other: 1.5e7})
         result = run("loop", tmp_path)
         assert result.returncode == 0, result.stderr
         values = figures(result.stdout)
         assert values["pga_pm_dm_deg"] == pytest.approx(51.9, abs=0.3)
         assert values[f"pga_pm_dm_{low}_deg"] == pytest.approx(51.9, abs=0.3)
-        assert values[f"pga_pm_dm_{high}_deg"] > 70
+        assert values[f"pga_pm_dm_{other}_deg"] == pytest.approx(60.1, abs=0.3)
+        assert values["pga_pm_dm_24_deg"] == pytest.approx(72.4, abs=0.3)
     assert values["pga_pm_cm_deg"] == pytest.approx(51.9, abs=0.3)
     assert values["pga_cm_gm_db"] == pytest.approx(100.0)
+
+    # the voltage injection alone reads this loaded break several degrees off, so the figure needs both
+    voltage = read_wrdata(tmp_path / "tgc_loop_dmv_35.txt", ["vx", "vy"])
+    _, alone = loop_margin(voltage["frequency"], -voltage["vy"] / voltage["vx"])
+    assert abs(alone - 51.9) > 3
 
 
 def test_loop_reader_catches_a_wrong_sign_and_a_negative_return_ratio(tmp_path):
     write_loop_run(tmp_path)
     frequency = np.logspace(3, 9, 241)
-    loop = two_pole(frequency)
-    write_wrdata(tmp_path / "tgc_loop_dm_30.txt", {"frequency": frequency, "xp": 0.5 + 0j * frequency,
-                                                   "xn": -0.5 + 0j * frequency, "yp": 0.5 * loop, "yn": -0.5 * loop})
+    write_injections(tmp_path, "dm", 30, -two_pole(frequency), 0.5)
     assert run("loop", tmp_path).returncode == 1
 
     write_loop_run(tmp_path, cm_gain=-100.0)
@@ -167,9 +172,21 @@ def test_loop_reader_catches_a_wrong_sign_and_a_negative_return_ratio(tmp_path):
     assert values["pga_cm_gm_db"] == pytest.approx(40.0, abs=0.1)
 
 
-def test_loop_reader_missing_fails(tmp_path):
+def test_loop_reader_missing_garbled_or_unpaired_fails(tmp_path):
     write_loop_run(tmp_path)
     os.remove(tmp_path / "tgc_loop_cmi_35.txt")
+    assert run("loop", tmp_path).returncode == 1
+    write_loop_run(tmp_path)
+    os.remove(tmp_path / "tgc_loop_dmi_0.txt")
+    assert run("loop", tmp_path).returncode == 1
+    write_loop_run(tmp_path)
+    with open(tmp_path / "tgc_loop_dmv_18.txt", "w") as handle:
+        handle.write(" frequency vx vx vy vy\n 1e4 1 0 x 0\n 1e5 1 0 -1 0\n")
+    assert run("loop", tmp_path).returncode == 1
+    write_loop_run(tmp_path)
+    frequency = np.logspace(3, 9, 241)
+    ones = 1 + 0j * frequency
+    write_wrdata(tmp_path / "tgc_loop_dmi_6.txt", {"frequency": 1.01 * frequency, "ix": ones, "iy": -ones})
     assert run("loop", tmp_path).returncode == 1
 
 

@@ -49,13 +49,13 @@ rx_fc and rx_out are drawn (layout/), and every bench simulates them as extracte
 | model_zt_b | -1 to 1 dB | -0.06354 dB | -0.1535 dB (ss_hot) | yes | model against extracted | model |
 | tgc_ramp_tt | ≤ 0.3 dB | 0.1979 dB | 0.1979 dB (tt) | yes | extracted, sequencer in Icarus | tgc_ramp |
 | tgc_ramp | ≤ 0.5 dB | 0.1979 dB | 0.1999 dB (ff_cold) | yes | extracted, sequencer in Icarus | tgc_ramp |
-| pga_pm_dm | ≥ 50 deg | 69.5 deg | 58.55 deg (ss_cold_rc_low) | yes | extracted | tgc_loop |
+| pga_pm_dm | ≥ 50 deg | 60.61 deg | 50.64 deg (ss_cold_rc_low) | yes | extracted | tgc_loop |
 | pga_pm_cm | ≥ 50 deg | 78.89 deg | 71.69 deg (ss_cold_rc_low) | yes | extracted | tgc_loop |
 | tgc_seq_failures | ≤ 0  | 0  | 0  (tt) | yes | logic in Icarus | tgc_seq |
 | tgc_seq_reset | ≤ 0  | 0  | 0  (tt) | yes | logic in Icarus | tgc_seq |
-| op_settle_ac | ≤ 1 mV | 4e-08 mV | 0.02575 mV (ff_cold) | yes | extracted | ac |
+| op_settle_ac | ≤ 1 mV | 7e-08 mV | 0.02575 mV (ff_cold) | yes | extracted | ac |
 | op_settle_noise | ≤ 1 mV | 1e-07 mV | 0.01223 mV (ff_cold) | yes | extracted | noise |
-| op_settle_loop | ≤ 1 mV | 4e-08 mV | 0.02574 mV (ff_cold) | yes | extracted | loop |
+| op_settle_loop | ≤ 1 mV | 3e-08 mV | 0.02574 mV (ff_cold) | yes | extracted | loop |
 | cm_gain_margin_a | ≥ 20 dB | 46.86 dB | 43.62 dB (ss_cold_rc_low) | yes | extracted | loop |
 | cm_gain_margin_b | ≥ 20 dB | 46.86 dB | 43.62 dB (ss_cold_rc_low) | yes | extracted | loop |
 | pm_hold_a | ≥ 50 deg | 99.79 deg | 95.8 deg (ss_hot) | yes | extracted | loop |
@@ -90,7 +90,7 @@ Range A THD also holds with fast transistors below the top of the supply, at 1.6
 
 The common-mode loop is stable by design. A full-scale 1 MHz tone in range A at ss_cold, which drove the first design into a rail-to-rail common-mode limit cycle, moves the output common mode by 23.8 mV at exactly 1.00 Vpp, now that the tone bench sets each drive in two passes, and the least common-mode return ratio at any 180° crossing below crossover is 43.6 dB. rx_fc's tail is cascoded, with the pair's well forward-biased to give it headroom, and the input common-mode hold takes the element's common-mode current at the summing nodes (the design notes "Common-mode loop" and "Range A distortion"). That repair cost 11% of the pair's gm, which is why range B noise rose from 91 to 105 pA/√Hz at tt (the design note "Range B input noise").
 
-The time-gain chain keeps every locked row of the stage at the five corners with the ladder on its outputs, and meets every time-gain row at tt. Its steps at 3 MHz lie within 0.20 dB of their design steps at every corner, the PGA keeps 58.5° of differential margin and 71.7° of common-mode margin at its worst corner with no ±180° crossing below crossover, the chain adds at most 1.11 dB (range A) and 0.34 dB (range B) of noise at code 35, and the ramp with the sequencer in the run settles each step within 70 ns with a jump excursion of at most 10.5 mV. The PGA draws its bias from rx_bias through local mirrors, because on the shared lines its common-mode signal took the stage's common-mode margin down to 6.3 dB (the design note "Programmable-gain amplifier").
+The time-gain chain keeps every locked row of the stage at the five corners with the ladder on its outputs, and meets every time-gain row at tt. Its steps at 3 MHz lie within 0.20 dB of their design steps at every corner, the PGA keeps 50.6° of differential margin (at code 0, by double injection) and 71.7° of common-mode margin at its worst corner with no ±180° crossing below crossover, the chain adds at most 1.11 dB (range A) and 0.34 dB (range B) of noise at code 35, and the ramp with the sequencer in the run settles each step within 70 ns with a jump excursion of at most 10.5 mV. The PGA draws its bias from rx_bias through local mirrors, because on the shared lines its common-mode signal took the stage's common-mode margin down to 6.3 dB (the design note "Programmable-gain amplifier").
 
 The four planted faults, the range switch's gate drives swapped (caught by echo_tt and by model_range_ratio), the CMFB error amplifier's inputs swapped (startup), a pair finger on the wrong drain in rx_fc (lvs of signoff/rx_fc.toml) and the sequencer's make-before-break overlap removed (tgc_seq_failures, 708 failed checks), are [[fault]] entries of the configurations.
 
@@ -172,7 +172,7 @@ Every bench drives the channel from the Butterworth-van-Dyke element (C0 831.88 
 | startup | transient, one channel run twice: a 2 µs supply ramp, then outputs and inputs preset at vdd | settle_us and final_cm_v per case, idle current and power, floating-pair Vds |
 | model | command (scripts/model_bench.py): rx_range alone, rx_out alone, the channel's loaded gain and .noise, then the model in Icarus | zt_b_delta_db, zt_ratio_db and the model's parameters |
 | tgc_gain | AC at 3 MHz at every code with the enables held, both ranges, and sweeps at codes 0 and 35 | step_err_db (each step against its design step of 1.00 dB, 1.02 dB at a coarse step), min_step_db, range_db, tgc_bw_a_mhz, tgc_bw_b_mhz |
-| tgc_loop | AC, range B, rx_pga's loop broken at its pair gates at codes 24 to 30 and 35, and its common-mode loop by double injection between its drains and tgc_out at codes 24 and 35 | pga_pm_dm_deg, pga_pm_cm_deg, pga_cm_gm_db |
+| tgc_loop | AC, range B, rx_pga's differential loop by double injection at its pair gates at codes 0, 6, 12, 18, 24, 30 and 35, and its common-mode loop by double injection between its drains and tgc_out at codes 24 and 35 | pga_pm_dm_deg, pga_pm_cm_deg, pga_cm_gm_db |
 | tgc_noise | .noise at 3 MHz, code 35, referred to the source at inp through the chain and at the stage's own output, both ranges | tgc_noise_a_db, tgc_noise_b_db |
 | tgc_thd | transient, range A, 3 MHz in the motional branch, drive set in two passes for 1.0 Vpp at tgc_out, codes 17, 30 and 35 | thd_dbc |
 | tgc_ramp | transient, range A, tgc_seq in Icarus through d_cosim: a jump from code 35 to 0, then codes 26 to 35 at 1 µs a step with a tone of 1.0 Vpp at code 35, then the same ramp silent | step_err_db, jump_mv (50 to 200 ns after the jump), settle_us (to within 0.1 dB of the step's tone), ramp_pedestal_mv and ramp_glitch_mv |

@@ -57,13 +57,13 @@ The table is printed by `python3 scripts/datasheet_rows.py build/signoff/sahel_e
 | model_zt_b | -1 to 1 dB | -0.06354 dB | -0.1535 dB (ss_hot) | yes | model against extracted | model |
 | tgc_ramp_tt | ≤ 0.3 dB | 0.1979 dB | 0.1979 dB (tt) | yes | extracted, sequencer in Icarus | tgc_ramp |
 | tgc_ramp | ≤ 0.5 dB | 0.1979 dB | 0.1999 dB (ff_cold) | yes | extracted, sequencer in Icarus | tgc_ramp |
-| pga_pm_dm | ≥ 50 deg | 69.5 deg | 58.55 deg (ss_cold_rc_low) | yes | extracted | tgc_loop |
+| pga_pm_dm | ≥ 50 deg | 60.61 deg | 50.64 deg (ss_cold_rc_low) | yes | extracted | tgc_loop |
 | pga_pm_cm | ≥ 50 deg | 78.89 deg | 71.69 deg (ss_cold_rc_low) | yes | extracted | tgc_loop |
 | tgc_seq_failures | ≤ 0  | 0  | 0  (tt) | yes | logic in Icarus | tgc_seq |
 | tgc_seq_reset | ≤ 0  | 0  | 0  (tt) | yes | logic in Icarus | tgc_seq |
-| op_settle_ac | ≤ 1 mV | 4e-08 mV | 0.02575 mV (ff_cold) | yes | extracted | ac |
+| op_settle_ac | ≤ 1 mV | 7e-08 mV | 0.02575 mV (ff_cold) | yes | extracted | ac |
 | op_settle_noise | ≤ 1 mV | 1e-07 mV | 0.01223 mV (ff_cold) | yes | extracted | noise |
-| op_settle_loop | ≤ 1 mV | 4e-08 mV | 0.02574 mV (ff_cold) | yes | extracted | loop |
+| op_settle_loop | ≤ 1 mV | 3e-08 mV | 0.02574 mV (ff_cold) | yes | extracted | loop |
 | cm_gain_margin_a | ≥ 20 dB | 46.86 dB | 43.62 dB (ss_cold_rc_low) | yes | extracted | loop |
 | cm_gain_margin_b | ≥ 20 dB | 46.86 dB | 43.62 dB (ss_cold_rc_low) | yes | extracted | loop |
 | pm_hold_a | ≥ 50 deg | 99.79 deg | 95.8 deg (ss_hot) | yes | extracted | loop |
@@ -105,7 +105,7 @@ The gain after the stage is set by a 6-bit code from 0 to 35: leg 5 − ⌊c/6�
 | Gain at code 0 / 17 / 35 after the stage, range A, 3 MHz (tgc_gain) | −17.15 / +0.02 / +17.90 dB | −17.00 / +0.09 / +17.92 dB | −17.05 / +0.05 / +17.85 dB | −17.24 / −0.07 / +17.83 dB | −16.99 / +0.08 / +17.92 dB |
 | Worst step against its design step, 3 MHz (tgc_gain) | 0.197 dB | 0.166 dB | 0.177 dB | 0.199 dB | 0.181 dB |
 | Chain bandwidth, range A / B (tgc_gain) | 8.03 / 6.19 MHz | 6.50 / 5.07 MHz | 6.09 / 4.72 MHz | 10.16 / 7.74 MHz | 11.50 / 8.44 MHz |
-| PGA differential / common-mode margin (tgc_loop) | 69.5° / 78.9° | 76.4° / 79.9° | 73.4° / 82.4° | 65.3° / 75.8° | 58.5° / 71.7° |
+| PGA differential margin, least of codes 0, 6, 12, 18, 24, 30 and 35 (at code 0) / common-mode margin, codes 24 and 35, both by double injection (tgc_loop) | 60.6° / 78.9° | 67.3° / 79.9° | 64.7° / 82.4° | 56.1° / 75.8° | 50.6° / 71.7° |
 | Chain noise at code 35 over the stage's, range A / B (tgc_noise) | 0.90 / 0.28 dB | 0.91 / 0.31 dB | 0.78 / 0.26 dB | 1.05 / 0.32 dB | 1.11 / 0.34 dB |
 | THD at code 17 / 30 / 35, 1.0 Vpp at tgc_out (tgc_thd) | −52.7 / −64.8 / −69.3 dBc | −46.9 / −61.2 / −67.5 dBc | −51.9 / −62.7 / −66.5 dBc | −47.5 / −68.0 / −72.3 dBc | −45.2 / −57.2 / −62.9 dBc |
 | Ramp step error / settling / jump excursion (tgc_ramp) | 0.198 dB / 60 ns / 9.6 mV | 0.168 dB / 65 ns / 10.1 mV | 0.179 dB / 69 ns / 10.5 mV | 0.200 dB / 50 ns / 7.7 mV | 0.182 dB / 64 ns / 8.4 mV |

@@ -37,8 +37,8 @@ The figures below come from `signoff run signoff/sahel_echo.toml` of 2026-12-26 
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ss_cold_rc_low | Bench |
 |---|---|---|---|---|---|---|---|
-| Differential margin, worst of codes 24 to 30 and 35, ° | ≥ 50 | 69.5 | 76.4 | 73.4 | 65.3 | 58.5 | tgc_loop |
-| Crossover at code 24, MHz | | 25.6 | 24.6 | 21.0 | 29.4 | 27.4 | tgc_loop |
+| Differential margin, least of codes 0, 6, 12, 18, 24, 30 and 35 by double injection (at code 0), ° | ≥ 50 | 60.6 | 67.3 | 64.7 | 56.1 | 50.6 | tgc_loop |
+| Crossover at code 0, MHz | | 26.2 | 24.9 | 21.4 | 30.3 | 28.2 | tgc_loop |
 | Common-mode margin, codes 24 and 35, ° | ≥ 50 | 78.9 | 79.9 | 82.4 | 75.8 | 71.7 | tgc_loop |
 | Common-mode ±180° crossing below crossover | ≥ 20 dB | none | none | none | none | none | tgc_loop |
 | Worst step against its design step at 3 MHz, dB | ≤ 0.25 tt, ≤ 0.4 | 0.197 | 0.166 | 0.177 | 0.199 | 0.181 | tgc_gain |
@@ -72,7 +72,7 @@ Tap switches at w = 20 µm measured 401 Ω at ss_cold (3.7% of 8.93 R), and the 
 
 A 40 by 40 µm lag capacitor left 49° of common-mode margin at ss_cold_rc_low; 60 by 60 µm gives 70°.
 
-In the channel the differential margin read 48.2° at leg 1 (codes 24 to 29, tgc_loop, tt) against 79.8° in the block bench, which had put 100 fF on each summing node for the ladder. The ladder's six leg switches of 360 µm, the tap switches and the pair's gates put about 2 pF there, and with the 2 R to 3 R source and the string that made a pole near the 25 MHz crossover. Three ways of advancing the feedback's phase were tried at tt (tgc_loop and tgc_gain, scratch copies of the cell):
+In the channel the differential margin read 48.2° at leg 1 (codes 24 to 29, tgc_loop, tt) against 79.8° in the block bench, which had put 100 fF on each summing node for the ladder. The ladder's six leg switches of 360 µm, the tap switches and the pair's gates put about 2 pF there, and with the 2 R to 3 R source and the string that made a pole near the 25 MHz crossover. Three ways of advancing the feedback's phase were tried at tt (tgc_loop and tgc_gain, scratch copies of the cell). The margins of that time, the table's too, were read at leg 1 with the series voltage probe alone, which reads about 5° high here; with both injections the cell without the capacitor reads 43.1° at code 24 and 40.3° at code 0 (tgc_loop at tt, a scratch copy).
 
 | Feedback capacitor | Worst margin | Range, code 0 to 35 at 3 MHz |
 |---|---|---|
@@ -82,7 +82,7 @@ In the channel the differential margin read 48.2° at leg 1 (codes 24 to 29, tgc
 | 0.8 pF across the string's first 8.93 R | 63.7° at 0.58 pF, 69.1° at 0.8 pF | 34.94 dB, with a coarse step 0.1 dB smaller on leg 0 |
 | 0.26 pF with a 1.6 pF Miller capacitor | 58.9° | 34.90 dB |
 
-The 0.26 pF capacitor is kept, with 58.6° at ss_cold_rc_low, its worst corner. Every such capacitor shortens the gain at tap 5 more than at tap 0, and the loop's finite gain costs leg 0 more than the others because its source resistance is the lowest (2 R against up to 3 R), so with exact 1 dB taps the range from code 0 to 35 read 34.85 dB at tt against at least 35. The taps now step by 1.042 dB at dc, which gives 35.05 dB at tt and leaves the coarse step from code 29 to 30 at 0.82 dB, 0.20 dB under its design step (tgc_step_tt allows 0.25). At ss_hot, ss_cold and ss_cold_rc_low the range is 34.90 to 34.92 dB, which signoff/pending lists. A larger tap step would take the coarse step past its limit at tt, so the range at the slow corners needs more loop gain at 3 MHz, not another string.
+The 0.26 pF capacitor is kept, with 60.6° at tt and 50.6° at ss_cold_rc_low, its worst corner, both at code 0 by double injection (tgc_loop). Every such capacitor shortens the gain at tap 5 more than at tap 0, and the loop's finite gain costs leg 0 more than the others because its source resistance is the lowest (2 R against up to 3 R), so with exact 1 dB taps the range from code 0 to 35 read 34.85 dB at tt against at least 35. The taps now step by 1.042 dB at dc, which gives 35.05 dB at tt and leaves the coarse step from code 29 to 30 at 0.82 dB, 0.20 dB under its design step (tgc_step_tt allows 0.25). At ss_hot, ss_cold and ss_cold_rc_low the range is 34.90 to 34.92 dB, which signoff/pending lists. A larger tap step would take the coarse step past its limit at tt, so the range at the slow corners needs more loop gain at 3 MHz, not another string.
 
 With rx_pga on rx_bias's vbp and vbn, the stage's own common-mode loop lost its margin: cm_gain_margin_a read 6.3 dB at 1.19 MHz at ss_cold_rc_low and under 20 dB at every corner, and pm_cm_a 46.3° (loop bench, the whole run of signoff/sahel_echo.toml). A scratch copy that fed rx_pga from a second rx_bias gave 43.7 dB back, so the path ran through the shared bias lines. The 2000 µm tail's drain follows the pga's input common mode, its overlap capacitance put that signal on vbp, and rx_fc's tail took it up. rx_pga now mirrors vbp and vbn once each into its own lines on diodes with a MIM to their rails, for 30 µA more, and the stage's margin is 43.7 dB again.
 
