@@ -60,6 +60,19 @@ def middlebrook(voltage_ratio, current_ratio):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+def injected_loop(voltage_path, current_path):
+    """Frequencies and loop gain of one break from its two injection files.
+
+    The voltage file holds vx and vy, the current file ix and iy, each named as seen from the break,
+    so that Tv = -vy/vx and Ti = -iy/ix; both must hold the same frequencies.
+    """
+    voltage = read_wrdata(voltage_path, ["vx", "vy"])
+    current = read_wrdata(current_path, ["ix", "iy"])
+    if not np.array_equal(voltage["frequency"], current["frequency"]):
+        raise MeasureError(f"{voltage_path} and {current_path}: the two injections have different frequencies")
+    return voltage["frequency"], middlebrook(-voltage["vy"] / voltage["vx"], -current["iy"] / current["ix"])
+
+
 def loop_margin(frequency, loop_gain, positive_at_low=True):
     """Crossover frequency and phase margin of a negative-feedback loop gain T.
 

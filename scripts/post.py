@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import (MeasureError, bandwidth, crossing_gains, log_log_at, loop_margin, middlebrook,  # noqa: E402
+from measure import (MeasureError, bandwidth, crossing_gains, log_log_at, injected_loop, loop_margin,  # noqa: E402
                      peak_to_peak, read_wrdata, settle_offset, settle_time, spectrum_at, thd_dbc, window_span)
 
 VCM = 0.7
@@ -70,7 +70,7 @@ def loop(folder):
         figure(f"fc_dm_{scope}_mhz", crossing / 1e6)
 
         # the pair's own common-mode path through Rf can make the return ratio negative below 1 MHz
-        frequency, gain = injected_loop(folder, "cm", scope)
+        frequency, gain = loop_files(folder, "cm", scope)
         crossing, margin = loop_margin(frequency, gain, positive_at_low=False)
         figure(f"cm_{scope}_low_phase_deg", float(np.angle(gain[0], deg=True)))
         figure(f"pm_cm_{scope}_deg", margin)
@@ -78,7 +78,7 @@ def loop(folder):
         figure(f"cm_gm_{scope}_db", crossings(frequency, gain, f"cm_{scope}"))
 
         # the input common-mode hold, read at its sense with the other loops closed
-        frequency, gain = injected_loop(folder, "hm", scope)
+        frequency, gain = loop_files(folder, "hm", scope)
         crossing, margin = loop_margin(frequency, gain)
         figure(f"hold_{scope}_low_db", float(20 * np.log10(np.abs(gain[0]))))
         figure(f"pm_hold_{scope}_deg", margin)
@@ -87,13 +87,10 @@ def loop(folder):
     op_settle(folder, "ab")
 
 
-def injected_loop(folder, probe, scope):
+def loop_files(folder, probe, scope):
     """Return ratio from the voltage and current injections written as loop_{probe}v and loop_{probe}i."""
-    voltage = read_wrdata(os.path.join(folder, f"loop_{probe}v_{scope}.txt"), ["vx", "vy"])
-    current = read_wrdata(os.path.join(folder, f"loop_{probe}i_{scope}.txt"), ["ix", "iy"])
-    if not np.array_equal(voltage["frequency"], current["frequency"]):
-        raise MeasureError(f"range {scope}: the two {probe} injections have different frequencies")
-    return voltage["frequency"], middlebrook(-voltage["vy"] / voltage["vx"], -current["iy"] / current["ix"])
+    return injected_loop(os.path.join(folder, f"loop_{probe}v_{scope}.txt"),
+                         os.path.join(folder, f"loop_{probe}i_{scope}.txt"))
 
 
 def crossings(frequency, gain, label):

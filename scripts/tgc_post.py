@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import (MeasureError, bandwidth, crossing_gains, loop_margin, middlebrook,  # noqa: E402
+from measure import (MeasureError, bandwidth, crossing_gains, injected_loop, loop_margin,  # noqa: E402
                      peak_to_peak, read_wrdata, thd_dbc)
 
 CODES = range(36)
@@ -100,11 +100,8 @@ def gain(folder):
 
 def double_injection(folder, mode, code):
     """Frequencies and return ratio of one loop from its voltage and current injection files."""
-    voltage = read_wrdata(os.path.join(folder, f"tgc_loop_{mode}v_{code}.txt"), ["vx", "vy"])
-    current = read_wrdata(os.path.join(folder, f"tgc_loop_{mode}i_{code}.txt"), ["ix", "iy"])
-    if not np.array_equal(voltage["frequency"], current["frequency"]):
-        raise MeasureError(f"{mode} loop, code {code}: the two injections have different frequencies")
-    return voltage["frequency"], middlebrook(-voltage["vy"] / voltage["vx"], -current["iy"] / current["ix"])
+    return injected_loop(os.path.join(folder, f"tgc_loop_{mode}v_{code}.txt"),
+                         os.path.join(folder, f"tgc_loop_{mode}i_{code}.txt"))
 
 
 def loop(folder):

@@ -7,8 +7,8 @@ import sys
 import numpy as np
 import pytest
 
-from measure import (MeasureError, bandwidth, log_log_at, loop_margin, middlebrook, peak_to_peak, read_wrdata,
-                     settle_offset, settle_time, spectrum_at, thd_dbc)
+from measure import (MeasureError, bandwidth, injected_loop, log_log_at, loop_margin, middlebrook, peak_to_peak,
+                     read_wrdata, settle_offset, settle_time, spectrum_at, thd_dbc)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")
@@ -151,6 +151,23 @@ def test_middlebrook_recovers_a_loaded_loop():
     voltage_ratio = driver_gain + source / load
     current_ratio = (1 + driver_gain) * load / source
     assert middlebrook(voltage_ratio, current_ratio) == pytest.approx(7.5, rel=1e-12)
+
+
+def test_injected_loop_reads_both_files_and_needs_one_frequency_grid(tmp_path):
+    # the loop of the test above, T = 7.5, written as the two ratios a probe would read
+    frequency = np.array([1e3, 1e4, 1e5])
+    ones = np.ones(3, dtype=complex)
+    write_wrdata(tmp_path / "v.txt", {"frequency": frequency, "vx": ones, "vy": -(10 + 1 / 3) * ones})
+    write_wrdata(tmp_path / "i.txt", {"frequency": frequency, "ix": ones, "iy": -33 * ones})
+    found, gain = injected_loop(tmp_path / "v.txt", tmp_path / "i.txt")
+    assert found == pytest.approx(frequency)
+    assert gain == pytest.approx(7.5 * ones, rel=1e-9)
+    write_wrdata(tmp_path / "i.txt", {"frequency": 2 * frequency, "ix": ones, "iy": -33 * ones})
+    with pytest.raises(MeasureError):
+        injected_loop(tmp_path / "v.txt", tmp_path / "i.txt")
+    os.remove(tmp_path / "i.txt")
+    with pytest.raises(MeasureError):
+        injected_loop(tmp_path / "v.txt", tmp_path / "i.txt")
 
 
 def test_loop_method_on_macromodel(tmp_path):

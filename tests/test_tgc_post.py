@@ -173,21 +173,20 @@ def test_loop_reader_catches_a_wrong_sign_and_a_negative_return_ratio(tmp_path):
 
 
 def test_loop_reader_missing_garbled_or_unpaired_fails(tmp_path):
-    write_loop_run(tmp_path)
-    os.remove(tmp_path / "tgc_loop_cmi_35.txt")
-    assert run("loop", tmp_path).returncode == 1
-    write_loop_run(tmp_path)
-    os.remove(tmp_path / "tgc_loop_dmi_0.txt")
-    assert run("loop", tmp_path).returncode == 1
-    write_loop_run(tmp_path)
-    with open(tmp_path / "tgc_loop_dmv_18.txt", "w") as handle:
-        handle.write(" frequency vx vx vy vy\n 1e4 1 0 x 0\n 1e5 1 0 -1 0\n")
-    assert run("loop", tmp_path).returncode == 1
-    write_loop_run(tmp_path)
     frequency = np.logspace(3, 9, 241)
     ones = 1 + 0j * frequency
-    write_wrdata(tmp_path / "tgc_loop_dmi_6.txt", {"frequency": 1.01 * frequency, "ix": ones, "iy": -ones})
-    assert run("loop", tmp_path).returncode == 1
+    damages = {
+        "missing common-mode current file": lambda: os.remove(tmp_path / "tgc_loop_cmi_35.txt"),
+        "missing differential current file": lambda: os.remove(tmp_path / "tgc_loop_dmi_0.txt"),
+        "garbled differential voltage file": lambda: (tmp_path / "tgc_loop_dmv_18.txt").write_text(
+            " frequency vx vx vy vy\n 1e4 1 0 x 0\n 1e5 1 0 -1 0\n"),
+        "injections at different frequencies": lambda: write_wrdata(
+            tmp_path / "tgc_loop_dmi_6.txt", {"frequency": 1.01 * frequency, "ix": ones, "iy": -ones}),
+    }
+    for name, damage in damages.items():
+        write_loop_run(tmp_path)
+        damage()
+        assert run("loop", tmp_path).returncode == 1, name
 
 
 def write_thd_run(folder, third=None, vpp=1.0):
