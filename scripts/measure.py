@@ -63,8 +63,9 @@ def middlebrook(voltage_ratio, current_ratio):
 def injected_loop(voltage_path, current_path):
     """Frequencies and loop gain of one break from its two injection files.
 
-    The voltage file holds vx and vy, the current file ix and iy, each named as seen from the break,
-    so that Tv = -vy/vx and Ti = -iy/ix; both must hold the same frequencies.
+    The voltage file holds vx, the load side of the series source, and vy, its driving side; the
+    current file holds ix, the current into the load, and iy, minus the current into the driving
+    side. Tv = -vy/vx and Ti = -iy/ix, and both files must hold the same frequencies.
     """
     voltage = read_wrdata(voltage_path, ["vx", "vy"])
     current = read_wrdata(current_path, ["ix", "iy"])
